@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# Makefile : gouldr build, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON       ?= python3
+HDL21_PYTHON ?= python3
+VENV         := .venv
+HDL21_VENV   := .venv-hdl21
+BUILD        := build
+PLAIN        ?= 0
+
+ifeq ($(PLAIN),1)
+NETLIST_RUN  := $(VENV)/bin/python -m gouldr netlist --plain
+else
+NETLIST_RUN  := $(HDL21_VENV)/bin/python -m gouldr netlist
+NETLIST_DEPS := $(HDL21_VENV)/.ready
+endif
+
+.PHONY: all size mismatch netlist layout reference test signoff check clean
+
+# ============================================================================
+# Build
+# ============================================================================
+
+all: netlist layout
+
+size: $(VENV)/.ready
+	$(VENV)/bin/python -m gouldr size
+
+mismatch: $(VENV)/.ready
+	$(VENV)/bin/python -m gouldr mismatch
+
+netlist: $(VENV)/.ready $(NETLIST_DEPS)
+	$(NETLIST_RUN)
+
+layout: $(VENV)/.ready
+	$(VENV)/bin/python -m gouldr layout
+
+reference: $(HDL21_VENV)/.ready
+	$(HDL21_VENV)/bin/python -m gouldr reference
+
+# ============================================================================
+# Environments
+# ============================================================================
+
+$(VENV)/.ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# Hdl21 7.0 does not install on Python 3.13 or later, so stop rather than
+# fall back to plain SPICE without saying so.
+$(HDL21_VENV)/.ready: pyproject.toml
+	@$(HDL21_PYTHON) -c 'import sys; sys.exit(sys.version_info >= (3, 13))' || { \
+	  echo "error: Hdl21 7.0 needs Python below 3.13, and $(HDL21_PYTHON) is $$($(HDL21_PYTHON) -V 2>&1)."; \
+	  echo "       Give another with HDL21_PYTHON=..., or write plain SPICE with PLAIN=1."; exit 1; }
+	$(HDL21_PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install --quiet -e '.[hdl21]'
+	touch $@
+
+# ============================================================================
+# Checks
+# ============================================================================
+
+test: all
+	$(VENV)/bin/python -m pytest -q
+
+signoff: all
+	@echo "Netlist path: $$(cat $(BUILD)/netlist/path.txt)"
+	signoff run signoff/dac8.toml; status=$$?; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: all
+	$(MAKE) test
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,238 @@
+====================
+gouldr design review
+====================
+
+1 Plan review
+=============
+
+The plan was reviewed before any design work by readers who had no part in
+it. They worked by reading and hand calculation, and one finding was
+confirmed with a DC run of the PDK's resistor model. Every finding below was
+fixed in the plan without easing a limit. The last column names the test or
+run that covers it, and a finding marked open is covered only once the part
+it names is built (each such part stands in the pending list).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - ngspice drops the body temperature coefficient of ``res_xhigh_po``
+       (one stripe gives the same resistance at -40, 27 and 100 C), so Rout
+       is about 1150 Ohm at ss and 850 Ohm at ff in simulation.
+     - high
+     - The miss is stated in the pending list from the first layout. The study
+       makes recorded attempts, untrimmed and then with a series trim. Silicon
+       drift is a datasheet calculation.
+     - ``tests/test_kit.py`` (kit coefficients and ``temp_c``), rout bench at
+       ss and ff, tool Rout against ngspice
+     - open
+   * - 2
+     - Link wiring and strap drop were missing from the INL budget. Centre-out
+       links of 12 to 186 um on thin metal 2 give about 0.16 LSB, and a 2 um
+       strap about 0.17 LSB.
+     - high
+     - Budget lines for links and straps, links on metal 3 of 1 um or more or
+       of equal length, straps sized from the 0.83 mA peak and fed from the
+       centre.
+     - static bench after rc extraction, tool link and strap terms
+     - open
+   * - 3
+     - Centre-out and sequential placement both give 0.36 to 0.41 LSB under a
+       quadratic gradient, so the comparison could not separate them.
+     - medium
+     - The tool compares centre-out, interleaved and adjacent-pair orders with
+       link resistance and keeps the best.
+     - tool gradient test with hand-worked orders
+     - open
+   * - 4
+     - The voltage coefficient had the wrong sign and no substrate term. With
+       r1 at the switch a 5.73 um stripe gives 0.10 LSB at ff, and netgen
+       cannot see the orientation.
+     - medium
+     - The tool evaluates the kit equation exactly, every stripe is drawn with
+       r1 toward the output node, and the orientation is read back from the
+       extracted netlist.
+     - ``tests/test_kit_ngspice.py`` (one stripe at 0 V and 3.6 V, both
+       orientations), ``tests/test_layout.py`` (r1 read back from the
+       extracted source unit)
+     - closed for the source unit
+   * - 5
+     - The DNL yield table used one stripe's sigma for a two-stripe path.
+     - low
+     - Corrected table.
+     - ``make mismatch`` (model with two stripes per path),
+       tool MC against the 40-sample ngspice MC
+     - open
+   * - 6
+     - Hdl21 7.0 does not install under the system Python 3.13, and the
+       fallback would have nothing to compare with.
+     - medium
+     - The Hdl21 venv is made from an interpreter below 3.13, checked loudly.
+       The plain SPICE is compared with a reference netlist that the Hdl21 path
+       wrote.
+     - ``tests/test_netlist.py``, ``make`` (stops on Python 3.13 or later)
+     - closed
+   * - 7
+     - The b7 fault patch could crash ngspice with 0.34 um fingers, and a
+       crash is no catch.
+     - low
+     - The patch draws one finger of 1.35 um, a test checks the model bin, and
+       the Ro floor was dropped.
+     - ``tests/test_layout.py`` (one 1.35 um finger draws), faults check and
+       model-bin test
+     - open
+   * - 8
+     - The CI budget undercounted the fault copies (about 18 min, 46 min in
+       all before installs).
+     - medium
+     - Budget corrected, the cost per operating point is measured on the
+       first extracted netlist, and pytest and the 6-bit run share the cores.
+     - CI time in every closing note
+     - open
+   * - 9
+     - The settling fixture was rounded (2 ns x ln 510 is 12.469 ns).
+     - low
+     - Fixture value 12.47 ns.
+     - step bench self-test
+     - open
+   * - 10
+     - The slowest silicon settling case (high resistance at -40 C, Rout
+       1.36 kOhm, 19 to 21 ns) cannot be simulated.
+     - medium
+     - Datasheet calculation, and settling at ss held to 18 ns or less by the
+       output node and logic budgets.
+     - step bench at ss, datasheet calculation
+     - open
+
+2 Cases from a second reading of the plan
+=========================================
+
+Two more cases were found by reading the plan and the specification. Both
+held, and both change the plan, so the changes went through the review in
+section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 11
+     - No budget, sizing rule or row holds the INL that resistor mismatch
+       causes. With 2.85 x 11.1 um stripes the model gives a worst INL above
+       0.5 LSB in 3.0 % of parts from mismatch alone, and only 2.9 % of parts
+       stay within the 0.15 LSB that the budgets leave.
+     - high
+     - The stripe is chosen for 99.5 % yield of both DNL and INL with the
+       systematic and gradient terms added, and the row ``inl_mismatch``
+       holds INL in all 40 mismatch samples.
+     - ``make mismatch``, row ``inl_mismatch`` (pending until the static
+       bench exists), stripe choice in the sizing study
+     - open
+   * - 12
+     - A shunt trim to VREF/2 scales the swing by 0.90 at ss, so code 0 gives
+       about 12.9 LSB and code 255 about 243 LSB while INL, DNL and both Rout
+       rows pass.
+     - high
+     - The shunt trim is dropped, and the rows ``zero_error`` and
+       ``full_scale_error`` hold both end points to the transfer function at
+       every corner.
+     - rows ``zero_error`` and ``full_scale_error`` (pending until the static
+       bench exists)
+     - open
+
+3 Review of the changes
+=======================
+
+The changes for cases 11 and 12 were reviewed by a reader who had no part in
+them and got only the plan, the style rules and the changes. The reader worked
+the cases with a nodal ngspice model of the network (PDK stripes, the
+``g5v0d10v5`` switches at 13.5 and 43 um, 2 pF) at ss and ff, and with a numpy
+mismatch model of 2,000 samples. The figures below come from those runs. Each
+finding changed the text of the changes, and none eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 13
+     - The new stripe rule, read as written, lands on a 2 x 2 array of
+       5.73 um stripes. The stripes' capacitance to the substrate (about
+       17.5 fF each at ss) raises the network's settling at ss from 16.1 ns
+       to 21.0 ns, over the 20 ns limit with no logic delay, and the stripes
+       alone cover about 24,100 um2.
+     - high
+     - The search keeps only candidates whose network settles within 18 ns at
+       ss. Where none reaches 99.5 % INL yield, the best is reported and
+       ``inl_mismatch`` takes the out-of-reach route.
+     - sizing study report, step bench at ss
+     - open
+   * - 14
+     - The rule could have no solution, because 5.73 um is the widest stripe
+       and width alone was searched. The gradient sign, the meaning of the
+       worst corner and the placement order were left undefined.
+     - medium
+     - The search runs over width, series count and parallel count, takes the
+       worse of ss and ff code by code, adds the gradient term with both signs
+       and finds the placement for each candidate.
+     - sizing study, with a test case that no single stripe passes
+     - open
+   * - 15
+     - No fixed series trim meets both Rout rows, since Rout at ss over Rout
+       at ff is 1.36 in simulation (1149 to 1151 Ohm and 847 to 849 Ohm
+       untrimmed), above 1100 / 900.
+     - high
+     - A series trim needs a network near 820 Ohm and a trim selected per
+       part, with ports and a selection rule. The rout study designs it only
+       after the untrimmed attempt, and it is reviewed before it is built.
+     - rout bench at three corners, trim selection test
+     - open
+   * - 16
+     - A trim switch at ``out`` trades Rout spread, settling and capacitance.
+       A 100/300 um transmission gate gives 20.5 ns at ss, and a 50/150 um
+       gate 16.7 ns with 82 Ohm of code-dependent spread.
+     - medium
+     - Recorded as a first case of the trim's own review.
+     - step and rout benches at ss with the trim at both ends
+     - open
+   * - 17
+     - Resizing the network to about 820 Ohm shortens the stripes, raises the
+       peak strap current to about 1.3 mA at ff and the strap INL term to
+       about 0.10 LSB.
+     - medium
+     - The network and the stripe are sized in one study, and the straps from
+       the peak current of the sized network.
+     - static bench at ff after extraction, sizing report
+     - open
+   * - 18
+     - The ``inl_mismatch`` row alone is a weak gate. A design with 96 % of
+       parts within 0.5 LSB passes all 40 fixed samples with a probability of
+       about 19 %.
+     - low
+     - The spread of INL over the 40 ngspice samples is compared with the
+       tool's prediction within 20 %.
+     - tool against ngspice in the sizing study
+     - open
+
+The reader also checked these parts and found them sound: the mismatch table
+of case 11 (reproduced within sampling), the scale factor of 0.90 and the end
+points of case 12, the definitions of ``zero_error_lsb`` and
+``full_scale_lsb`` (errors of 0.003 LSB or less at every corner in the
+reader's model), and that a series trim leaves the unloaded output unchanged.

@@ -1,0 +1,520 @@
+# ----------------------------------------------------------------------------
+# layout.py : Magic layout writer for the source unit
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from .design import snap
+from .netlist import NFET, PFET
+
+MAGICRC         = "sky130A/libs.tech/magic/sky130A.magicrc"
+MAGIC_TIMEOUT_S = 300
+DONE            = "gouldr layout written"
+
+# ============================================================================
+# Kit generator rules
+# ============================================================================
+# Values of the kit's Magic generators (sky130A.tcl). They locate the fingers,
+# contacts and rings that the generators draw around each device's origin.
+
+CONTACT           = 0.17
+DIFF_SURROUND     = 0.06
+POLY_SURROUND     = 0.08
+GATE_TO_DIFFCONT  = 0.145
+GATE_EXTENSION    = 0.13
+MV_DIFF_GATE      = 0.38
+MV_DIFF_SPACING   = 0.31
+MV_DIFF_TAP       = 0.38
+MV_WELL_SURROUND  = 0.33
+MCON_M1_SIDE      = 0.03
+MCON_M1_END       = 0.06
+VIA_GROW          = 0.05
+GATE_TO_POLYCONT  = {NFET: 0.275, PFET: 0.32}
+
+RES_LENGTH_DELTA  = -0.08
+RES_TO_ENDCONT    = 1.985
+RES_END_CONTACT   = 0.19
+RES_SPACING       = 0.48
+RES_RING_SPACING  = 0.48
+
+LENGTH_MIN_UM     = 0.5
+FINGER_MIN_UM     = 0.42
+
+# ============================================================================
+# Floorplan values
+# ============================================================================
+# The channel and the cell edges keep the PMOS ring's n-tap at least 0.76 um
+# from any p-tap (diff/tap.20), both in the cell and beside an abutted one.
+
+RAIL_UM           = 0.6
+SWITCH_RAIL_UM    = 0.8
+BAR_UM            = 0.3
+STRAP_UM          = 0.3
+TRUNK_UM          = 0.5
+LINK_UM           = 0.5
+VIA_UM            = 0.26
+VIA_ROW_UM        = 0.6
+VIA_INSET_UM      = 0.1
+ROW_M2_UM         = VIA_ROW_UM + 2 * VIA_GROW
+STRIP_HALF        = CONTACT / 2 + MCON_M1_SIDE
+PAD_HALF          = CONTACT / 2 + MCON_M1_SIDE
+LABEL_HALF        = 0.25
+ROW_CLEAR_UM      = 0.4
+RING_GAP_UM       = 1.4
+CHANNEL_UM        = 1.2
+EDGE_UM           = 0.3
+PIN_UM            = 0.6
+STRIPE_WIDTHS_UM  = (1.41, 2.85, 5.73)
+
+
+def um(value):
+    return f"{snap(value):.3f}um"
+
+
+# ============================================================================
+# Device geometry
+# ============================================================================
+
+@dataclass(frozen=True)
+class Mos:
+    """Fingers in a guard ring, with gate contacts on one side only.
+
+    Every finger has its own source and drain diffusion. The generator mirrors
+    every other finger, so the facing columns of two neighbours are one net.
+    """
+
+    model: str
+    fingers: int
+    finger_um: float
+    length_um: float
+    gate_on_top: bool
+
+    @property
+    def column_pitch(self):
+        return self.length_um + 2 * GATE_TO_DIFFCONT
+
+    @property
+    def finger_pitch(self):
+        return self.column_pitch + CONTACT + 2 * DIFF_SURROUND + MV_DIFF_SPACING
+
+    @property
+    def gate_offset(self):
+        return self.finger_um / 2 + GATE_TO_POLYCONT[self.model]
+
+    @property
+    def gate_side(self):
+        return self.gate_offset + CONTACT / 2 + POLY_SURROUND
+
+    @property
+    def bare_side(self):
+        return self.finger_um / 2 + GATE_EXTENSION
+
+    @property
+    def centre_y(self):
+        """Shift of the fingers from the ring centre, away from the gate contacts."""
+        shift = (self.gate_side - self.bare_side) / 2
+        return -shift if self.gate_on_top else shift
+
+    @property
+    def ring(self):
+        """Guard ring size on its contact centre lines."""
+        margin = CONTACT + 2 * DIFF_SURROUND
+        core = self.fingers * self.finger_pitch - MV_DIFF_SPACING
+        width = core + 2 * MV_DIFF_TAP + margin
+        height = self.gate_side + self.bare_side + 2 * MV_DIFF_GATE + margin
+        return width, height
+
+    @property
+    def pad_y(self):
+        return self.centre_y + (self.gate_offset if self.gate_on_top else -self.gate_offset)
+
+    @property
+    def pad_width(self):
+        return self.length_um - 2 * POLY_SURROUND + 2 * MCON_M1_END
+
+    def gates(self):
+        return [(index - (self.fingers - 1) / 2) * self.finger_pitch for index in range(self.fingers)]
+
+    def columns(self, drain):
+        """Contact columns of the drains or the sources, from left to right.
+
+        The first finger has its drain on the left.
+        """
+        found = []
+        for index, gate in enumerate(self.gates()):
+            on_left = (index % 2 == 0) == drain
+            found.append(gate - self.column_pitch / 2 if on_left else gate + self.column_pitch / 2)
+        return found
+
+    def groups(self, drain):
+        """Spans (left, right) of neighbouring columns that are one net."""
+        gap = self.finger_pitch - self.column_pitch
+        spans = []
+        for x in self.columns(drain):
+            if spans and x - spans[-1][1] < gap + 1e-6:
+                spans[-1] = (spans[-1][0], x)
+            else:
+                spans.append((x, x))
+        return spans
+
+    def parameters(self):
+        ring_via = "viagt" if not self.gate_on_top else "viagb"
+        return {
+            "w": self.finger_um, "l": self.length_um, "nf": self.fingers, "m": 1,
+            "doverlap": 0, "viasrc": 100, "viadrn": 100,
+            "guard": 1, "full_metal": 1,
+            "topc": int(self.gate_on_top), "botc": int(not self.gate_on_top),
+            ring_via: 100,
+        }
+
+
+# Magic lists the upper end of a vertical stripe first when it extracts, so
+# the upper end is r0 and the lower end is r1. Every stripe is drawn the same
+# way up, with its end toward out at the bottom.
+
+@dataclass(frozen=True)
+class Stripes:
+    """Resistor stripes side by side in one ring."""
+
+    model: str
+    width_um: float
+    length_um: float
+    count: int = 2
+
+    @property
+    def pitch(self):
+        return self.width_um + RES_SPACING
+
+    @property
+    def body_um(self):
+        return self.length_um + 2 * RES_LENGTH_DELTA
+
+    @property
+    def ring(self):
+        core_x = (self.count - 1) * self.pitch + self.width_um
+        core_y = self.body_um + 2 * (RES_TO_ENDCONT + RES_END_CONTACT / 2 + POLY_SURROUND)
+        margin = 2 * RES_RING_SPACING + CONTACT
+        return core_x + margin, core_y + margin
+
+    def columns(self):
+        return [(index - (self.count - 1) / 2) * self.pitch for index in range(self.count)]
+
+    def pad(self):
+        """Metal 1 of the upper end contact as (half width, bottom, top). The lower end mirrors it."""
+        half_width = self.width_um / 2 - POLY_SURROUND + MCON_M1_END
+        bottom = self.body_um / 2 + CONTACT / 2 - MCON_M1_SIDE
+        top = self.body_um / 2 + RES_TO_ENDCONT + CONTACT / 2 + MCON_M1_SIDE
+        return half_width, bottom, top
+
+    def parameters(self):
+        return {
+            "w": self.width_um, "l": self.length_um, "nx": self.count, "m": 1,
+            "guard": 1, "full_metal": 1, "vias": 1, "viagb": 100,
+        }
+
+
+def check_design(design):
+    if design.stripe_width_um not in STRIPE_WIDTHS_UM:
+        raise ValueError(f"the unit layout draws stripes of {STRIPE_WIDTHS_UM} um, not {design.stripe_width_um} um")
+    for switch in (design.nmos, design.pmos):
+        if switch.fingers < 1 or switch.finger_um < FINGER_MIN_UM or switch.length_um < LENGTH_MIN_UM:
+            raise ValueError(f"switch {switch} is below the g5v0d10v5 minimum")
+
+
+# ============================================================================
+# Tcl writer
+# ============================================================================
+
+class Script:
+    def __init__(self):
+        self.lines = []
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def box(self, left, bottom, right, top):
+        self.add(f"box values {um(left)} {um(bottom)} {um(right)} {um(top)}")
+
+    def paint(self, layer, left, bottom, right, top):
+        self.box(left, bottom, right, top)
+        self.add(f"paint {layer}")
+
+    def via(self, x, y, width=VIA_UM, height=VIA_UM):
+        x, y, width, height = snap(x), snap(y), 2 * snap(width / 2), 2 * snap(height / 2)
+        self.box(x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.add("sky130::via1_draw")
+
+    def label(self, text, layer, left, bottom, right, top, port=None):
+        self.box(left, bottom, right, top)
+        self.add(f"label {text} c {layer}")
+        if port:
+            index, direction, use = port
+            self.add(f"port make {index}", f"port class {direction}", f"port use {use}")
+
+    def place(self, instance, generator, x, y, parameters):
+        values = " ".join(f"{key} {value}" for key, value in parameters.items())
+        self.add(f"place {instance} sky130::{generator} {um(x)} {um(y)} {{{values}}}")
+
+    def text(self, name):
+        body = "\n".join("    " + line if line else "" for line in self.lines)
+        return PREAMBLE.format(name=name) + body + "\n" + EPILOGUE.format(name=name, done=DONE)
+
+
+PREAMBLE = """\
+# {name}.tcl : written by gouldr.layout, run from build/layout
+
+# Gencell places a new device by its ring corner. Each device is placed again
+# by its own origin, where the generator centres it.
+proc place {{instance generator x y parameters}} {{
+    box values 0 0 0 0
+    magic::gencell $generator $instance {{*}}$parameters
+    set cell [instance list celldef $instance]
+    select cell $instance
+    delete
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $x $y
+    identify $instance
+}}
+
+if {{[catch {{
+    drc off
+    load {name} -silent
+
+"""
+
+EPILOGUE = """
+    select top cell
+    cd ../mag
+    writeall force {name} {{*}}[cellname list children {name}]
+    cd ../layout
+    gds write ../gds/{name}.gds
+}} message]}} {{
+    puts stderr "layout failed: $message"
+    exit 1
+}}
+puts "{done}"
+quit -noprompt
+"""
+
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+# The switch column (NMOS on the vss rail, PMOS on the vref rail) is on the
+# left, and the two stripes share one ring on the right. The drains of both
+# switches meet on one metal 2 plate over the column, where sw is labelled,
+# and a riser in the channel takes the plate up to ra.
+
+@dataclass(frozen=True)
+class Floorplan:
+    nmos: Mos
+    pmos: Mos
+    stripes: Stripes
+    width: float
+    height: float
+    switch_x: float
+    nmos_y: float
+    pmos_y: float
+    stripes_x: float
+    stripes_y: float
+    trunk_x: float
+    in_y: float
+
+    @property
+    def stripe_x(self):
+        return [snap(self.stripes_x + x) for x in self.stripes.columns()]
+
+    @property
+    def pad_y(self):
+        """Centres of the upper (r0) and lower (r1) end pads."""
+        _, bottom, top = self.stripes.pad()
+        offset = (bottom + top) / 2
+        return snap(self.stripes_y + offset), snap(self.stripes_y - offset)
+
+
+def floorplan(design):
+    check_design(design)
+    nmos = Mos(NFET, design.nmos.fingers, design.nmos.finger_um, design.nmos.length_um, gate_on_top=True)
+    pmos = Mos(PFET, design.pmos.fingers, design.pmos.finger_um, design.pmos.length_um, gate_on_top=False)
+    stripes = Stripes(design.stripe_model, design.stripe_width_um, design.stripe_length_um)
+
+    column = max(nmos.ring[0], pmos.ring[0])
+    well_edge = CONTACT / 2 + DIFF_SURROUND + MV_WELL_SURROUND
+    switch_x = snap(EDGE_UM + well_edge + column / 2)
+    height = snap(max(stripes.ring[1], nmos.ring[1] + RING_GAP_UM + pmos.ring[1]))
+    ring_left = switch_x + column / 2 + CHANNEL_UM
+    return Floorplan(
+        nmos, pmos, stripes,
+        width=snap(ring_left + stripes.ring[0] + CONTACT / 2 + EDGE_UM),
+        height=height,
+        switch_x=switch_x,
+        nmos_y=snap(nmos.ring[1] / 2),
+        pmos_y=snap(height - pmos.ring[1] / 2),
+        stripes_x=snap(ring_left + stripes.ring[0] / 2),
+        stripes_y=snap(stripes.ring[1] / 2),
+        trunk_x=snap(switch_x + column / 2 + CHANNEL_UM / 2),
+        in_y=snap((nmos.ring[1] + height - pmos.ring[1]) / 2),
+    )
+
+
+def script(design):
+    plan = floorplan(design)
+    nmos, pmos, stripes = plan.nmos, plan.pmos, plan.stripes
+    tcl = Script()
+
+    tcl.add("# devices")
+    tcl.place("xmn", NFET, plan.switch_x, plan.nmos_y, nmos.parameters())
+    tcl.place("xmp", PFET, plan.switch_x, plan.pmos_y, pmos.parameters())
+    tcl.place("xr", stripes.model, plan.stripes_x, plan.stripes_y, stripes.parameters())
+    tcl.add("")
+
+    # Over the switch column the rails widen toward the cell only, to keep
+    # clear of the stripe end pads and inside the cell outline.
+    tcl.add("# vss and vref rails")
+    column_right = plan.trunk_x - CHANNEL_UM / 2
+    inward = SWITCH_RAIL_UM - RAIL_UM / 2
+    tcl.paint("metal1", 0, -RAIL_UM / 2, plan.width, RAIL_UM / 2)
+    tcl.paint("metal1", 0, plan.height - RAIL_UM / 2, plan.width, plan.height + RAIL_UM / 2)
+    tcl.paint("metal1", 0, -RAIL_UM / 2, column_right, inward)
+    tcl.paint("metal1", 0, plan.height - inward, column_right, plan.height + RAIL_UM / 2)
+    tcl.add("")
+
+    # each switch sits on its rail, so its sources run straight into the ring
+    tcl.add("# sources to their rails")
+    for mos, y, rail in ((nmos, plan.nmos_y, 0.0), (pmos, plan.pmos_y, plan.height)):
+        centre = snap(y + mos.centre_y)
+        far_end = centre + mos.finger_um / 2 if rail < centre else centre - mos.finger_um / 2
+        for left, right in mos.groups(drain=False):
+            left, right = snap(plan.switch_x + left), snap(plan.switch_x + right)
+            tcl.paint("metal1", left - STRIP_HALF, min(far_end, rail), right + STRIP_HALF, max(far_end, rail))
+    tcl.add("")
+
+    tcl.add("# drains to the sw plate")
+    upper_pad, lower_pad = plan.pad_y
+    spans = []
+    for mos, y in ((nmos, plan.nmos_y), (pmos, plan.pmos_y)):
+        centre = snap(y + mos.centre_y)
+        half = mos.finger_um / 2
+        via_height = max(VIA_UM, mos.finger_um - 2 * VIA_INSET_UM)
+        for left, right in mos.groups(drain=True):
+            left, right = snap(plan.switch_x + left), snap(plan.switch_x + right)
+            tcl.paint("metal1", left - STRIP_HALF, centre - half, right + STRIP_HALF, centre + half)
+            tcl.via((left + right) / 2, centre, right - left + VIA_UM, via_height)
+        spans.append((centre - half, centre + half))
+    first_drain = min(mos.columns(drain=True)[0] for mos in (nmos, pmos))
+    plate_left = snap(plan.switch_x + first_drain - VIA_UM / 2 - VIA_GROW)
+    plate_right = plan.trunk_x + TRUNK_UM / 2
+    tcl.paint("metal2", plate_left, spans[0][0], plate_right, spans[1][1])
+    tcl.paint("metal2", plan.trunk_x - TRUNK_UM / 2, spans[0][0], plate_right, upper_pad + ROW_M2_UM / 2)
+    tcl.add("")
+
+    tcl.add("# gate bars, strap and in")
+    bars = []
+    for mos, y in ((nmos, plan.nmos_y), (pmos, plan.pmos_y)):
+        gates = [plan.switch_x + x for x in mos.gates()]
+        pad = snap(y + mos.pad_y)
+        if mos.gate_on_top:
+            bottom, top = pad - PAD_HALF, pad - PAD_HALF + BAR_UM
+        else:
+            bottom, top = pad + PAD_HALF - BAR_UM, pad + PAD_HALF
+        tcl.paint("metal1", gates[0] - mos.pad_width / 2, bottom, gates[-1] + mos.pad_width / 2, top)
+        bars.append((bottom, top))
+    tcl.paint("metal1", plan.switch_x - STRAP_UM / 2, bars[0][0], plan.switch_x + STRAP_UM / 2, bars[1][1])
+    tcl.paint("metal1", 0, plan.in_y - PIN_UM / 2, plan.switch_x, plan.in_y + PIN_UM / 2)
+    tcl.add("")
+
+    # via rows keep clear of the mid link, which runs between the stripes
+    tcl.add("# sw to ra, mid link, out from rb")
+    left, right = plan.stripe_x
+    pad_half = stripes.pad()[0]
+    row = 2 * pad_half - ROW_CLEAR_UM - 2 * VIA_GROW
+
+    def via_row(stripe, y, side):
+        tcl.via(stripe + side * ROW_CLEAR_UM / 2, y, row, VIA_ROW_UM)
+
+    def wire(start, end, y):
+        tcl.paint("metal2", start, y - ROW_M2_UM / 2, end, y + ROW_M2_UM / 2)
+
+    via_row(left, upper_pad, -1)
+    wire(plan.trunk_x - TRUNK_UM / 2, left, upper_pad)
+    via_row(left, lower_pad, +1)
+    wire(left, plan.stripes_x + LINK_UM / 2, lower_pad)
+    tcl.paint("metal2", plan.stripes_x - LINK_UM / 2, lower_pad - ROW_M2_UM / 2, plan.stripes_x + LINK_UM / 2,
+              upper_pad + ROW_M2_UM / 2)
+    via_row(right, upper_pad, -1)
+    wire(plan.stripes_x - LINK_UM / 2, right, upper_pad)
+    via_row(right, lower_pad, +1)
+    wire(right, plan.width, lower_pad)
+    tcl.add("")
+
+    tcl.add("# ports and net names")
+    tcl.label("in", "metal1", 0, plan.in_y - PIN_UM / 2, PIN_UM, plan.in_y + PIN_UM / 2, (1, "input", "signal"))
+    tcl.label("out", "metal2", plan.width - PIN_UM, lower_pad - ROW_M2_UM / 2, plan.width, lower_pad + ROW_M2_UM / 2,
+              (2, "output", "signal"))
+    tcl.label("vref", "metal1", 0, plan.height - RAIL_UM / 2, PIN_UM, plan.height + RAIL_UM / 2,
+              (3, "inout", "power"))
+    tcl.label("vss", "metal1", 0, -RAIL_UM / 2, PIN_UM, RAIL_UM / 2, (4, "inout", "ground"))
+    tcl.label("sw", "metal2", plan.switch_x - LABEL_HALF, plan.in_y - LABEL_HALF, plan.switch_x + LABEL_HALF,
+              plan.in_y + LABEL_HALF)
+    tcl.label("mid", "metal2", plan.stripes_x - LINK_UM / 2, plan.stripes_y - LABEL_HALF,
+              plan.stripes_x + LINK_UM / 2, plan.stripes_y + LABEL_HALF)
+
+    return tcl.text(design.name)
+
+
+# ============================================================================
+# Build
+# ============================================================================
+
+def magic_command(script_name):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's Magic setup cannot be found")
+    rc = Path(root) / MAGICRC
+    if not rc.exists():
+        raise RuntimeError(f"the kit's Magic setup is missing under PDK_ROOT ({MAGICRC})")
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script_name]
+
+
+def build_unit(design, build=Path("build")):
+    build = Path(build)
+    folders = {kind: build / kind for kind in ("layout", "mag", "gds")}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    mag = folders["mag"] / f"{design.name}.mag"
+    gds = folders["gds"] / f"{design.name}.gds"
+    for stale in (mag, gds):
+        stale.unlink(missing_ok=True)
+
+    tcl = folders["layout"] / f"{design.name}.tcl"
+    tcl.write_text(script(design))
+
+    # Magic waits at its prompt after an error unless stdin is closed
+    start = time.monotonic()
+    try:
+        run = subprocess.run(magic_command(tcl.name), cwd=folders["layout"], stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True, timeout=MAGIC_TIMEOUT_S)
+    except FileNotFoundError as error:
+        raise RuntimeError("magic is not on the path") from error
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"magic ran over {MAGIC_TIMEOUT_S} s on {tcl}") from error
+    seconds = time.monotonic() - start
+
+    log = folders["layout"] / f"{design.name}.log"
+    log.write_text(run.stdout + run.stderr)
+    tail = "\n".join((run.stdout + run.stderr).splitlines()[-20:])
+    if run.returncode != 0 or DONE not in run.stdout:
+        raise RuntimeError(f"magic failed on {tcl} (exit {run.returncode}):\n{tail}")
+
+    # the kit's generators report a refused size on stderr and go on
+    refused = [line for line in run.stderr.splitlines() if "must be" in line]
+    if refused:
+        raise RuntimeError(f"a kit generator refused a size in {tcl}:\n" + "\n".join(refused))
+    missing = [str(path) for path in (mag, gds) if not path.exists()]
+    if missing:
+        raise RuntimeError(f"magic did not write {', '.join(missing)}:\n{tail}")
+    return {"mag": mag, "gds": gds, "script": tcl, "log": log, "seconds": seconds}

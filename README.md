@@ -1,0 +1,28 @@
+# gouldr
+
+gouldr sizes, generates and signs off segmented R-2R digital-to-analog converters with inverter switches on the SKY130 3.3 V devices. The product is `gouldr_dac8`, an 8-bit 4+4 trim and bias DAC with a 1 kΩ output, built to sit beside noisy 1.8 V logic. A 6-bit 2+4 variant, `gouldr_dac6`, is sized and simulated only. Today the flow builds the source unit `gouldr_unit` (one inverter switch and its two 2R stripes) from the sizing through a Magic layout to sign-off. Every part of `gouldr_dac8` that is not built or not met yet stands in `signoff/pending`.
+
+## Commands
+
+These two commands do all set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | Sizes the source unit from the PDK, writes its netlist and draws its layout into `build/` |
+| `make check` | Builds as `make` does, runs every test, runs the sign-off and prints the open items |
+
+`make size` prints the unit's sizing and `make mismatch` the stripe mismatch study.
+
+## What the flow needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list |
+| Magic, netgen, KLayout | Layout, extraction, DRC and LVS, through `signoff` |
+| ngspice | Benches and the tests that simulate |
+| SKY130 in `PDK_ROOT` | Device models, Magic device generators and the resistor facts that sizing reads at run time |
+| Python 3.11 or 3.12 | The package venv, and the Hdl21 venv, which needs Python below 3.13 |
+
+## Netlist path
+
+The netlists come from one generator. Under `make` it runs in the venv `.venv-hdl21` through Hdl21 and `sky130-hdl21` 7.0, and `build/netlist/path.txt` says `hdl21`. The build stops with a clear message when that venv's interpreter is Python 3.13 or later. `make PLAIN=1` writes the same devices as plain SPICE without Hdl21, and `path.txt` then says `plain`. A test holds the plain SPICE equal, device by device, to `tests/cases/gouldr_unit.hdl21.spice`, which the Hdl21 path wrote (`make reference`).
