@@ -70,9 +70,7 @@ signoff: all
 	signoff run signoff/dac8.toml; status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-check: all
-	$(MAKE) test
-	$(MAKE) signoff
+check: test signoff
 
 clean:
 	rm -rf $(BUILD)

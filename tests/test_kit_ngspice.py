@@ -39,6 +39,14 @@ alter vr1 dc=0
 alter vr0 dc={high}
 op
 echo r0_high = $&i(vr0)
+alter vr0 dc=0
+alter vr1 dc={probe}
+option temp=-40
+op
+echo cold = $&i(vr1)
+option temp=100
+op
+echo hot = $&i(vr1)
 .endc
 .end
 """
@@ -62,7 +70,7 @@ def currents(tmp_path_factory):
     assert run.returncode == 0, run.stdout + run.stderr
 
     found = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
-    for name in ("near_zero", "r1_high", "r0_high"):
+    for name in ("near_zero", "r1_high", "r0_high", "cold", "hot"):
         assert name in found, f"ngspice printed no {name}:\n{run.stdout}"
     return {name: abs(float(value)) for name, value in found.items()}
 
@@ -105,39 +113,9 @@ def test_orientation_difference(currents, facts):
 # ngspice keeps the head coefficients and drops the body ones, so Rout does
 # not follow the silicon over temperature in simulation.
 
-TEMPERATURE_DECK = """\
-* res_xhigh_po stripe over temperature
-.lib {lib} tt
-x1 r0 r1 sub sky130_fd_pr__res_xhigh_po_2p85 l={length}
-vr0 r0 0 0
-vr1 r1 0 {probe}
-vsub sub 0 0
-.control
-option temp=-40
-op
-echo cold = $&i(vr1)
-option temp=100
-op
-echo hot = $&i(vr1)
-.endc
-.end
-"""
-
-
-def test_body_coefficient_is_dropped(tmp_path, facts):
-    lib = os.path.join(os.environ["PDK_ROOT"], os.environ.get("PDK", "sky130A"),
-                       "libs.tech", "combined", "sky130.lib.spice")
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    (tmp_path / "hot.spice").write_text(
-        TEMPERATURE_DECK.format(lib=lib, length=LENGTH_UM, probe=V_PROBE))
-    run = subprocess.run(["ngspice", "-b", "hot.spice"], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    found = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
-    assert set(found) >= {"cold", "hot"}, run.stdout
-
+def test_body_coefficient_is_dropped(currents, facts):
     for name, temp in (("cold", -40), ("hot", 100)):
-        simulated = V_PROBE / abs(float(found[name]))
+        simulated = V_PROBE / currents[name]
         heads_only = kit.stripe_ohm(facts, WIDTH_UM, LENGTH_UM, temp_c=temp, body_tc=False)
         silicon = kit.stripe_ohm(facts, WIDTH_UM, LENGTH_UM, temp_c=temp)
         assert simulated == pytest.approx(heads_only, rel=1e-3)
