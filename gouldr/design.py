@@ -25,6 +25,9 @@ class Switch:
         return round(self.fingers * self.finger_um, 3)
 
 
+# Each half of a 2R path, and each R, is an array of stripes: series groups
+# of parallel stripes, all of one width and length.
+
 @dataclass(frozen=True)
 class UnitDesign:
     stripe_width_um: float
@@ -32,8 +35,44 @@ class UnitDesign:
     nmos: Switch
     pmos: Switch
     name: str = "gouldr_unit"
+    series: int = 1
+    parallel: int = 1
 
     @property
     def stripe_model(self):
         code = f"{self.stripe_width_um:.2f}".replace(".", "p")
         return f"sky130_fd_pr__res_xhigh_po_{code}"
+
+
+@dataclass(frozen=True)
+class Shifter:
+    pull_down: Switch
+    latch: Switch
+    driver_n: Switch
+    driver_p: Switch
+
+
+# units holds one source unit per path in model order: the Nb binary paths
+# (b0 first), the 2^Nu - 1 unary paths (t1 first), then the termination
+# path to vref and the one to vss.
+
+@dataclass(frozen=True)
+class BlockDesign:
+    name: str
+    nb: int
+    nu: int
+    units: tuple
+    link_length_um: float
+    shifter: Shifter
+
+    @property
+    def bits(self):
+        return self.nb + self.nu
+
+    @property
+    def unary(self):
+        return 2 ** self.nu - 1
+
+    @property
+    def unit(self):
+        return self.units[-1]

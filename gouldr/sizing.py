@@ -5,7 +5,7 @@
 import math
 
 from . import kit, network
-from .design import STRIPE_WIDTHS_UM, Switch, UnitDesign, snap
+from .design import STRIPE_WIDTHS_UM, BlockDesign, Shifter, Switch, UnitDesign, snap
 
 # ============================================================================
 # Switch on-resistance per width
@@ -56,3 +56,24 @@ def size_unit(facts=None, stripe_um=STRIPE_UM, r0_ohm=R0_OHM, nu=NU):
 
     return UnitDesign(stripe_width_um=stripe_um, stripe_length_um=snap(length),
                       nmos=nmos, pmos=pmos)
+
+
+# ============================================================================
+# Block
+# ============================================================================
+
+SHIFTER = Shifter(pull_down=Switch(1, 4.0), latch=Switch(1, 1.0, 1.0),
+                  driver_n=Switch(1, 3.0), driver_p=Switch(1, 9.0))
+
+BLOCK_NAMES = {(4, 4): "gouldr_dac8", (2, 4): "gouldr_dac6"}
+
+
+def size_block(nb, nu, facts=None, r0_ohm=R0_OHM):
+    facts = facts or kit.load()
+    unit = size_unit(facts, r0_ohm=r0_ohm, nu=nu)
+    r_ohm = network.unit_resistance(r0_ohm, nu)
+    link = kit.stripe_length_for(facts, unit.stripe_width_um, r_ohm * unit.parallel / unit.series)
+    paths = nb + 2 ** nu - 1 + 2
+    name = BLOCK_NAMES.get((nb, nu), f"gouldr_dac{nb + nu}_{nb}p{nu}")
+    return BlockDesign(name=name, nb=nb, nu=nu, units=(unit,) * paths,
+                       link_length_um=snap(link), shifter=SHIFTER)
