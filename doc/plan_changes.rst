@@ -121,3 +121,46 @@ Figure              Definition                                          Limit
 zero_error_lsb      abs(V(0) - VREF / 2^(N+1)) / LSB                    0.5
 full_scale_lsb      abs(V(2^N - 1) - VREF (2^N - 1/2) / 2^N) / LSB      0.5
 ==================  ==================================================  ======
+
+3 Switches sized at the worst corner
+====================================
+
+3.1 Case
+--------
+
+Section 4.2 sets Ro to 1 % of 2R with Ro,n equal to Ro,p at the typical
+corner. The switch resistance rises faster over the corners than the stripes
+do, because the ss corner takes a lower VREF (3.0 V) and a higher temperature
+(100 C) while the stripes move only by the sheet corner. A DC run of the kit
+models at L = 0.5 um and a 10 mV drain voltage gives the following Ro times W,
+with the gate at the full VREF of each corner.
+
+======  ========  ===========  ===========
+Corner  VREF (V)  NMOS (kOhm   PMOS (kOhm
+                  um)          um)
+======  ========  ===========  ===========
+tt      3.3       2.12         6.79
+ss      3.0       2.97         9.29
+ff      3.6       1.57         4.91
+======  ========  ===========  ===========
+
+Sized at tt, the NMOS then takes about 1.34 % of its path at ss in the
+extracted source unit, and the mismatch of the 2R paths against the R links
+that follows from it gives about 0.06 LSB of INL at ss in the tool's network
+model, above the 0.05 LSB budget of the drift term.
+
+3.2 Change
+----------
+
+Each switch is sized from the tool's own characterisation so that Ro is at
+most 1 % of its path at every corner, where the path at a corner takes that
+corner's resistor section. The worst corner is ss for both devices, which
+gives about 16 um for the NMOS and 51 um for the PMOS, and about 130 Ohm at
+tt. The two stripes of a path are shortened by the mean of Ro,n and Ro,p at
+tt, so the path is still 2R at the typical corner. Ro,n and Ro,p are then
+equal at ss and within about 3 % at tt and ff, inside the source unit row of
+0.8 to 1.25.
+
+The b7 fault of section 8.3 shrinks the wider NMOS tenfold as one finger of
+about 1.6 um, which stays inside a model bin. The switch gate load grows by
+about 20 %, and the vref driver of each level shifter is sized for it.

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import ast
+import functools
 import math
 import os
 import re
@@ -10,6 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from types import MappingProxyType
 from typing import Mapping
+
+import numpy as np
 
 DEVICE = "sky130_fd_pr__res_xhigh_po"
 SHEET_PARAM = "sw_sky130_fd_pr__res_xhigh_po_rs"
@@ -420,3 +423,156 @@ def mismatch_pct(facts, width_um, length_um):
 
     # Each head gets its own random draw in ngspice, and the two add in power.
     return math.sqrt((body / total * body_pct) ** 2 + 2 * (head / total * head_pct) ** 2)
+
+
+def stripe_ohm_array(facts, width_um, length_um, v_across, v_r1, corner="typical",
+                     temp_c=None, body_tc=True):
+    """stripe_ohm_across over arrays of voltages, for one stripe geometry."""
+    v_across = np.abs(np.asarray(v_across, dtype=float))
+    v_r1 = np.asarray(v_r1, dtype=float)
+    head, body = _parts(facts, width_um, length_um, corner, 0.0, 0.0, temp_c, body_tc)
+    leff = length_um - facts.length_offset_um
+    efac = (1 / leff) * (1 + facts.bp22 / width_um
+                         + facts.bp23 * min(facts.efac_cap_um, leff - facts.efac_offset_um)
+                         * math.log(leff / width_um))
+
+    # substrate term, with v(sub,r1) counted twice as in the kit
+    drive = np.minimum(-2 * v_r1, facts.sub4) + facts.sub5
+    substrate = ((facts.sub1 + facts.sub2 * np.tanh(facts.sub3 * drive))
+                 / (facts.sub1 + facts.sub2 * math.tanh(facts.sub3 * facts.sub5)))
+
+    v_body = v_across
+    for _ in range(100):
+        field = facts.bq2 * v_body * efac
+        total = 2 * head + body * (1 - facts.bp2 + facts.bp2 * np.sqrt(1 + field ** 2)) * substrate
+        updated = v_across * (total - 2 * head) / total
+        if np.all(np.abs(updated - v_body) <= 1e-12 * np.maximum(v_across, 1.0)):
+            return total
+        v_body = updated
+    raise RuntimeError(f"body voltage did not settle for {width_um} x {length_um} um")
+
+
+# ----------------------------------------------------------------------------
+# Magic extraction figures
+# ----------------------------------------------------------------------------
+
+def magic_tech(pdk_root=None, pdk=None):
+    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set and no pdk_root was given")
+    pdk = pdk if pdk is not None else os.environ.get("PDK", "sky130A")
+    return Path(pdk_root) / pdk / "libs.tech" / "magic" / f"{pdk}.tech"
+
+
+def _extract_lines(path, variant):
+    """Lines of the ngspice extract style that apply to one variant."""
+    return list(_extract_lines_cached(str(path), path.stat().st_mtime_ns if path.is_file() else 0,
+                                      variant))
+
+
+@functools.lru_cache(maxsize=16)
+def _extract_lines_cached(name, stamp, variant):
+    path = Path(name)
+    lines = _read(path).splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if re.match(r"\s*style\s+ngspice\b", line)]
+    if len(starts) != 1:
+        raise KitError(f"{path}: expected one ngspice extract style, found {len(starts)}")
+    active, chosen = True, []
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] in ("style", "end"):
+            break
+        if words[0] == "variants":
+            names = "".join(words[1:])
+            active = names == "*" or f"({variant})" in names.split(",")
+            continue
+        if active:
+            chosen.append(line)
+    return tuple(chosen)
+
+
+def _extract_figure(path, lines, pattern, what):
+    found = [match.group(1) for line in lines for match in [re.fullmatch(pattern, line.strip())]
+             if match]
+    if len(found) != 1:
+        raise KitError(f"{path}: expected one {what}, found {len(found)}")
+    return float(found[0])
+
+
+# ----------------------------------------------------------------------------
+# Stripe capacitance
+# ----------------------------------------------------------------------------
+# The stripe model carries its own capacitance to the substrate, half at each
+# end, over weff x (l + offset). Magic leaves resistor layers out of its
+# extraction, so this is the only stripe capacitance that is simulated.
+
+CAP_FILES = {"typical": "parameters_cap_nom.spice", "high": "parameters_cap_high.spice",
+             "low": "parameters_cap_low.spice"}
+CAP_MODEL_FILE = "models_capacitors.spice"
+CAP_SUBCKT = "sky130_fd_pr__model__parasitic__cap_p2ps"
+
+
+@functools.lru_cache(maxsize=8)
+def _stripe_cap_terms(folder, cap):
+    folder = Path(folder)
+    if cap not in CAP_FILES:
+        raise ValueError(f"cap section must be one of {', '.join(CAP_FILES)}, got {cap!r}")
+
+    path = folder / CAP_MODEL_FILE
+    text = _read(path)
+    block = re.search(rf"^\.subckt\s+{CAP_SUBCKT}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not block:
+        raise KitError(f"{path}: no .subckt {CAP_SUBCKT}")
+    match = re.search(rf"^\.param\s+crpf_precision\s*=\s*({NUMBER})\s*$", block.group(1), re.MULTILINE)
+    if not match:
+        raise KitError(f"{path}: {CAP_SUBCKT} has no plain crpf_precision")
+    farad_per_um2 = float(match.group(1)) * 1e-12
+
+    path = folder / CAP_FILES[cap]
+    scale = _brace_param_prefix(path, _read(path), "sw_fox_poly_cap")
+
+    path = folder / MODEL_FILE
+    lines = _device_block(path, _read(path))
+    ends = [line for line in lines if CAP_SUBCKT in line]
+    offsets = set()
+    for line in ends:
+        found = re.search(rf"\bl\s*=\s*\{{l\+({NUMBER})\}}\s+m\s*=\s*0\.5\s*$", line)
+        if not found:
+            raise KitError(f"{path}: end capacitance of {DEVICE} is not l+offset, m=0.5: {line}")
+        offsets.add(float(found.group(1)))
+    if len(ends) != 2 or len(offsets) != 1:
+        raise KitError(f"{path}: {DEVICE} does not carry one capacitance at each end")
+    return farad_per_um2 * scale, offsets.pop()
+
+
+def _brace_param_prefix(path, text, name):
+    # The corner files add a Monte Carlo term after the braces, which is zero here.
+    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([^{{}}]*)\}}", text, re.MULTILINE)
+    if not match:
+        raise KitError(f"{path}: no .param {name} with a braced value")
+    try:
+        return evaluate(match.group(1), {"corner_factor": 1.0})
+    except ValueError as error:
+        raise KitError(f"{path}: {name}: {error}") from None
+
+
+def stripe_farad(facts, width_um, length_um, cap="typical"):
+    """Capacitance of one stripe to the substrate, both ends together."""
+    farad_per_um2, offset = _stripe_cap_terms(facts.folder, cap)
+    weff = width_um - facts.width_offset_um + 2 * facts.polycd_um
+    return farad_per_um2 * weff * (length_um + offset)
+
+
+def metal_sheet_ohm(layer, pdk_root=None, pdk=None):
+    """Sheet resistance of metal1 to metal5 in Ohm, nominal Magic extract variant."""
+    if not re.fullmatch(r"metal[1-5]", layer):
+        raise ValueError(f"layer must be metal1 to metal5, got {layer!r}")
+    path = magic_tech(pdk_root, pdk)
+    lines = _extract_lines(path, "")
+    short = "m" + layer[-1]
+    milliohm = _extract_figure(path, lines, rf"resist\s+\(all{short}\)/{layer}\s+({NUMBER})",
+                               f"sheet resistance of {layer}")
+    return milliohm / 1000

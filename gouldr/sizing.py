@@ -3,59 +3,398 @@
 # ----------------------------------------------------------------------------
 
 import math
+from dataclasses import astuple, dataclass, fields
+from typing import Mapping
 
-from . import kit, network
-from .design import STRIPE_WIDTHS_UM, BlockDesign, Shifter, Switch, UnitDesign, snap
+import numpy as np
+
+from . import characterise, kit, layout, model, network
+from .characterise import CharacteriseError
+from .design import GRID_UM, STRIPE_WIDTHS_UM, BlockDesign, Shifter, Switch, UnitDesign, snap
 
 # ============================================================================
 # Switch on-resistance per width
 # ============================================================================
-# DC run of the kit models at tt, 27 C, VGS 3.3 V, L 0.5 um, 10 mV across
-# the device. Ro of a switch is this figure divided by its total width.
+# Hand figures of a DC run at tt, 27 C, VGS 3.3 V, L 0.5 um and 10 mV across
+# the device. Sizing reads the characterisation runs instead, and the tests
+# hold those runs to these figures.
 
 RON_N_OHM_UM = 2160.0
 RON_P_OHM_UM = 6880.0
 
-R0_OHM        = 1000.0
-NU            = 4
-RO_SHARE      = 0.01
-STRIPE_UM     = 2.85
-SWITCH_L_UM   = 0.5
-NMOS_FINGERS  = 8
-PMOS_FINGERS  = 8
+R0_OHM         = 1000.0
+NU             = 4
+RO_SHARE       = 0.01
+SWITCH_L_UM    = 0.5
+FINGERS        = 8
+FINGER_MIN_UM  = 0.42
 
+# ============================================================================
+# Stripe search
+# ============================================================================
+
+SEARCH_WIDTHS_UM  = (1.41, 2.85, 5.73)
+SEARCH_SERIES     = (1, 2)
+SEARCH_PARALLEL   = (1, 2, 3)
+STUDY_NB          = 4
+SETTLE_CORNER     = "ss"
+SETTLE_LIMIT_NS   = 18.0
+SETTLE_LSB        = 0.5
+LOAD_F            = 2e-12
+SAMPLES           = 2000
+SEED              = 1
+YIELD_TARGET      = 0.995
+INL_LIMIT_LSB     = 0.5
+DNL_LIMIT_LSB     = 0.5
+GRADIENT_LSB      = 0.10
+SYSTEMATIC        = ("ss", "ff")
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Inputs
+# ============================================================================
+
+@dataclass(frozen=True)
+class Inputs:
+    facts:   kit.ResistorFacts
+    figures: Mapping
+    corners: Mapping
+
+
+def check_figures(figures):
+    """Ro * W per corner and device, refused unless every figure is a positive number."""
+    if not isinstance(figures, Mapping):
+        raise CharacteriseError("switch characterisation is missing")
+    for corner in characterise.CORNERS:
+        devices = figures.get(corner)
+        if not isinstance(devices, Mapping):
+            raise CharacteriseError(f"switch characterisation has no corner {corner}")
+        for device in characterise.DEVICES:
+            value = devices.get(device)
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value) or value <= 0):
+                raise CharacteriseError(
+                    f"switch characterisation has no usable {device} figure at {corner}: {value!r}")
+    return {corner: {device: float(figures[corner][device]) for device in characterise.DEVICES}
+            for corner in characterise.CORNERS}
+
+
+def inputs(facts=None, figures=None, corners=None):
+    facts = facts or kit.load()
+    figures = check_figures(figures if figures is not None else characterise.switch_figures())
+    corners = corners or characterise.load_corners()
+    return Inputs(facts, figures, corners)
+
+
+def conditions(corner):
+    # ngspice drops the body temperature coefficient, so the model does too
+    return model.Conditions(res=corner.res, temp_c=corner.temp_c, body_tc=False)
+
+
+# ============================================================================
+# Source unit
+# ============================================================================
 
 def two_r_ohm(r0_ohm=R0_OHM, nu=NU):
     return 2 * network.unit_resistance(r0_ohm, nu)
 
 
-def switch_for(ron_ohm_um, target_ohm, fingers):
-    finger = snap(ron_ohm_um / target_ohm / fingers)
+def ceil_grid(value_um):
+    return round(math.ceil(value_um / GRID_UM - 1e-9) * GRID_UM, 3)
+
+
+def switch_for(width_um):
+    fingers = FINGERS
+    while fingers > 1 and width_um / fingers < FINGER_MIN_UM:
+        fingers -= 1
+    finger = max(ceil_grid(width_um / fingers), FINGER_MIN_UM)
     return Switch(fingers=fingers, finger_um=finger, length_um=SWITCH_L_UM)
 
 
-def predicted_ro(switch, ron_ohm_um):
-    return ron_ohm_um / switch.width_um
+def worst_width(figures, two_r_by_corner, device):
+    """Total width that keeps Ro within RO_SHARE of 2R at every corner."""
+    return max(figures[name][device] / (RO_SHARE * two_r) for name, two_r in two_r_by_corner.items())
 
 
-def size_unit(facts=None, stripe_um=STRIPE_UM, r0_ohm=R0_OHM, nu=NU):
-    if stripe_um not in STRIPE_WIDTHS_UM:
-        raise ValueError(f"res_xhigh_po comes in {STRIPE_WIDTHS_UM} um, not {stripe_um}")
-    facts = facts or kit.load()
+@dataclass(frozen=True)
+class Sized:
+    design:    UnitDesign
+    half:      model.Array
+    link:      model.Array
+    two_r_ohm: Mapping
+    ro_n:      Mapping
+    ro_p:      Mapping
+
+    @property
+    def ro_mean_tt(self):
+        return 0.5 * (self.ro_n["tt"] + self.ro_p["tt"])
+
+    def share(self, corner, device):
+        ro = self.ro_n if device == "nmos" else self.ro_p
+        return ro[corner] / self.two_r_ohm[corner]
+
+
+def size(given, width_um, series=1, parallel=1, r0_ohm=R0_OHM, nu=NU):
+    if width_um not in STRIPE_WIDTHS_UM:
+        raise ValueError(f"res_xhigh_po comes in {STRIPE_WIDTHS_UM} um, not {width_um}")
+    facts = given.facts
+    r_ohm = network.unit_resistance(r0_ohm, nu)
     path = two_r_ohm(r0_ohm, nu)
-    ro_target = RO_SHARE * path
 
-    nmos = switch_for(RON_N_OHM_UM, ro_target, NMOS_FINGERS)
-    pmos = switch_for(RON_P_OHM_UM, ro_target, PMOS_FINGERS)
+    # 2R at each corner, from one R array in that corner's resistor section
+    length = kit.stripe_length_for(facts, width_um, r_ohm * parallel / series)
+    link = model.Array(width_um, snap(length), series, parallel)
+    two_r = {name: 2 * model.array_ohm(facts, link, conditions(corner))
+             for name, corner in given.corners.items()}
 
-    # the two stripes share the path less the mean switch resistance
-    ro = 0.5 * (predicted_ro(nmos, RON_N_OHM_UM) + predicted_ro(pmos, RON_P_OHM_UM))
-    length = kit.stripe_length_for(facts, stripe_um, (path - ro) / 2)
-    if not math.isfinite(length) or length <= 0:
-        raise ValueError(f"no stripe of {stripe_um} um gives {path:.0f} Ohm")
+    nmos = switch_for(worst_width(given.figures, two_r, "nmos"))
+    pmos = switch_for(worst_width(given.figures, two_r, "pmos"))
+    ro_n = {name: given.figures[name]["nmos"] / nmos.width_um for name in given.corners}
+    ro_p = {name: given.figures[name]["pmos"] / pmos.width_um for name in given.corners}
 
-    return UnitDesign(stripe_width_um=stripe_um, stripe_length_um=snap(length),
-                      nmos=nmos, pmos=pmos)
+    # the two half arrays share 2R less the mean switch resistance at tt
+    ro = 0.5 * (ro_n["tt"] + ro_p["tt"])
+    try:
+        length = kit.stripe_length_for(facts, width_um, (path - ro) / 2 * parallel / series)
+    except ValueError as error:
+        raise ValueError(f"no {series} x {parallel} array of {width_um} um stripes gives "
+                         f"{path:.0f} Ohm: {error}") from None
+    half = model.Array(width_um, snap(length), series, parallel)
+    design = UnitDesign(stripe_width_um=width_um, stripe_length_um=half.length_um,
+                        nmos=nmos, pmos=pmos, series=series, parallel=parallel)
+    return Sized(design, half, link, two_r, ro_n, ro_p)
+
+
+def size_unit(facts=None, stripe_um=None, r0_ohm=R0_OHM, nu=NU, series=None, parallel=None,
+              figures=None):
+    """Source unit for one stripe, or for the stripe that the search chooses."""
+    if stripe_um is not None and stripe_um not in STRIPE_WIDTHS_UM:
+        raise ValueError(f"res_xhigh_po comes in {STRIPE_WIDTHS_UM} um, not {stripe_um}")
+    given = inputs(facts, figures)
+    if stripe_um is None:
+        chosen = study(given, r0_ohm=r0_ohm, nu=nu).choice.candidate
+        stripe_um, series, parallel = chosen.width_um, chosen.series, chosen.parallel
+    return size(given, stripe_um, series or 1, parallel or 1, r0_ohm, nu).design
+
+
+# ============================================================================
+# Candidate figures
+# ============================================================================
+
+def settle_ns(given, sized, net):
+    """Network settling from full scale to SETTLE_LSB at the settling corner."""
+    corner = given.corners[SETTLE_CORNER]
+
+    def stripe_farad(array):
+        return kit.stripe_farad(given.facts, array.width_um, array.length_um, corner.cap)
+
+    state = conditions(corner)
+    half_ohm = model.array_ohm(given.facts, sized.half, state)
+    link_ohm = model.array_ohm(given.facts, sized.link, state)
+    full = 2 ** net.bits - 1
+    tau = max(model.network_tau(net, half_ohm, link_ohm, sized.half, sized.link, stripe_farad,
+                                sized.ro_n[corner.name], sized.ro_p[corner.name], LOAD_F,
+                                start, end, corner.vref)
+              for start, end in ((0, full), (full, 0)))
+    return tau * math.log(full / SETTLE_LSB) * 1e9
+
+
+def corner_curve(given, sized, net, name, ro_n=None, ro_p=None, coefficient=True, extra_ohm=0.0):
+    corner = given.corners[name]
+    ro_n = sized.ro_n[name] if ro_n is None else ro_n
+    ro_p = sized.ro_p[name] if ro_p is None else ro_p
+    return model.solve_kit(net, given.facts, sized.half, sized.link, ro_n, ro_p, corner.vref,
+                           conditions(corner), coefficient=coefficient, extra_ohm=extra_ohm)
+
+
+def worse_curve(first, second):
+    """At each code, whichever curve lies further from zero, with its sign."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    return np.where(np.abs(first) >= np.abs(second), first, second)
+
+
+def systematic_curve(given, sized, net):
+    curves = [model.inl_curve(corner_curve(given, sized, net, name).vout) for name in SYSTEMATIC]
+    return worse_curve(*curves)
+
+
+def inl_passes(inl, systematic, gradient=GRADIENT_LSB, limit=INL_LIMIT_LSB):
+    """Samples whose INL, with the systematic curve and the gradient of either sign, stays in limit."""
+    total = np.abs(np.asarray(inl) + np.asarray(systematic)) + abs(gradient)
+    return np.max(total, axis=-1) <= limit
+
+
+def dnl_passes(dnl, limit=DNL_LIMIT_LSB):
+    return np.max(np.abs(np.asarray(dnl)), axis=-1) <= limit
+
+
+@dataclass(frozen=True)
+class Yields:
+    dnl:      float
+    inl:      float
+    inl_p995: float
+
+
+def mismatch_yields(given, sized, net, systematic, samples=SAMPLES, seed=SEED):
+    facts, half, link = given.facts, sized.half, sized.link
+    count = half.series * half.parallel
+    sigma_half = kit.mismatch_pct(facts, half.width_um, half.length_um) / 100 / math.sqrt(count)
+    sigma_link = kit.mismatch_pct(facts, link.width_um, link.length_um) / 100 / math.sqrt(count)
+    two_r, r = model.array_samples(net, sized.ro_mean_tt, model.array_ohm(facts, half),
+                                   model.array_ohm(facts, link), sigma_half, sigma_link, samples, seed)
+    vout = model.solve(net, two_r, r)
+    inl, dnl = model.inl_curve(vout), model.dnl_curve(vout)
+    return Yields(
+        dnl=float(np.mean(dnl_passes(dnl))),
+        inl=float(np.mean(inl_passes(inl, systematic))),
+        inl_p995=float(np.percentile(np.max(np.abs(inl), axis=-1), 99.5)),
+    )
+
+
+# ============================================================================
+# Choice
+# ============================================================================
+
+@dataclass(frozen=True)
+class Candidate:
+    width_um:  float
+    series:    int
+    parallel:  int
+    area_um2:  float
+    settle_ns: float
+    dnl_yield: float = None
+    inl_yield: float = None
+    inl_p995:  float = None
+
+    @property
+    def label(self):
+        return f"{self.width_um:.2f} um {self.series}x{self.parallel}"
+
+    @property
+    def worst_yield(self):
+        return min(self.dnl_yield, self.inl_yield)
+
+
+@dataclass(frozen=True)
+class Choice:
+    candidate: Candidate
+    meets:     bool
+    kept:      tuple
+    dropped:   tuple
+
+    def reason(self, candidate):
+        target = f"{100 * YIELD_TARGET:.1f} %"
+        if candidate in self.dropped:
+            return (f"dropped, settles in {candidate.settle_ns:.2f} ns at {SETTLE_CORNER}, "
+                    f"over {SETTLE_LIMIT_NS:g} ns")
+        if candidate == self.candidate:
+            if self.meets:
+                return f"chosen, least area with both yields at {target} or more"
+            return f"chosen as the best, but short of {target}"
+        if candidate.worst_yield < YIELD_TARGET:
+            return f"kept, yield short of {target}"
+        return "kept, larger than the choice"
+
+    def summary(self):
+        chosen = self.candidate
+        figures = (f"{chosen.label}, DNL yield {100 * chosen.dnl_yield:.2f} %, "
+                   f"INL yield {100 * chosen.inl_yield:.2f} %")
+        if self.meets:
+            return f"Chosen stripe: {figures}."
+        return (f"No candidate reaches {100 * YIELD_TARGET:.1f} % for both yields. "
+                f"The best is {figures}, and it falls short.")
+
+
+def choose(candidates, target=YIELD_TARGET, limit_ns=SETTLE_LIMIT_NS):
+    candidates = tuple(candidates)
+    for item in candidates:
+        if not math.isfinite(item.settle_ns):
+            raise SizingError(f"candidate {item.label} has no settling figure")
+    kept = tuple(item for item in candidates if item.settle_ns <= limit_ns)
+    dropped = tuple(item for item in candidates if item.settle_ns > limit_ns)
+    if not kept:
+        raise SizingError(f"no stripe candidate settles within {limit_ns:g} ns")
+    for item in kept:
+        if item.dnl_yield is None or item.inl_yield is None:
+            raise SizingError(f"candidate {item.label} has no yield figures")
+    meeting = [item for item in kept if item.worst_yield >= target]
+    if meeting:
+        chosen = min(meeting, key=lambda item: (item.area_um2, item.width_um, item.series))
+    else:
+        chosen = max(kept, key=lambda item: (item.worst_yield, -item.area_um2))
+    return Choice(chosen, bool(meeting), kept, dropped)
+
+
+# ============================================================================
+# Search
+# ============================================================================
+
+@dataclass(frozen=True)
+class Study:
+    given:      Inputs
+    network:    model.Network
+    candidates: tuple
+    choice:     Choice
+    sized:      Sized
+    systematic: np.ndarray
+    yields:     Yields
+
+
+# The drawn footprint of one R counts the spacing to the next stripe and the
+# end contact regions, which a narrow stripe pays for as often as a wide one.
+
+def footprint_um2(array):
+    ends = 2 * (layout.RES_TO_ENDCONT + layout.RES_END_CONTACT / 2 + layout.POLY_SURROUND)
+    body = array.length_um + 2 * layout.RES_LENGTH_DELTA
+    return array.series * array.parallel * (array.width_um + layout.RES_SPACING) * (body + ends)
+
+
+def evaluate(given, width_um, series, parallel, r0_ohm=R0_OHM, nu=NU, samples=SAMPLES, seed=SEED):
+    net = model.Network(STUDY_NB, nu)
+    sized = size(given, width_um, series, parallel, r0_ohm, nu)
+    area = footprint_um2(sized.link)
+    settle = settle_ns(given, sized, net)
+    candidate = Candidate(width_um, series, parallel, area, settle)
+    if settle > SETTLE_LIMIT_NS:
+        return candidate, sized, None, None
+    systematic = systematic_curve(given, sized, net)
+    found = mismatch_yields(given, sized, net, systematic, samples, seed)
+    candidate = Candidate(width_um, series, parallel, area, settle, found.dnl, found.inl,
+                          found.inl_p995)
+    return candidate, sized, systematic, found
+
+
+def _key(given):
+    def flat(value):
+        if isinstance(value, Mapping):
+            return tuple(sorted((key, flat(item)) for key, item in value.items()))
+        return value
+    facts = tuple((item.name, flat(getattr(given.facts, item.name))) for item in fields(given.facts))
+    return facts, flat(given.figures), tuple(astuple(corner) for corner in given.corners.values())
+
+
+_STUDIES = {}
+
+
+def study(given=None, r0_ohm=R0_OHM, nu=NU, samples=SAMPLES, seed=SEED):
+    given = given or inputs()
+    key = (_key(given), r0_ohm, nu, samples, seed)
+    if key not in _STUDIES:
+        results = [evaluate(given, width, series, parallel, r0_ohm, nu, samples, seed)
+                   for width in SEARCH_WIDTHS_UM
+                   for series in SEARCH_SERIES
+                   for parallel in SEARCH_PARALLEL]
+        choice = choose(result[0] for result in results)
+        _, sized, systematic, found = next(result for result in results
+                                           if result[0] == choice.candidate)
+        _STUDIES[key] = Study(given, model.Network(STUDY_NB, nu),
+                              tuple(result[0] for result in results), choice, sized,
+                              systematic, found)
+    return _STUDIES[key]
 
 
 # ============================================================================

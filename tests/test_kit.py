@@ -154,6 +154,19 @@ def test_substrate_term_by_hand(facts):
     assert stripe_ohm(facts, 2.85, 11.1, v_r1=1.65) == pytest.approx(expected, rel=1e-12)
 
 
+@pytest.mark.parametrize("corner, temp_c, body_tc", [
+    ("typical", None, True), ("high", 100.0, False), ("low", -40.0, True)])
+@pytest.mark.parametrize("width_um, length_um", [(1.41, 5.4), (2.85, 11.02), (5.73, 22.6)])
+def test_array_equation_equals_the_scalar_one(facts, corner, temp_c, body_tc, width_um, length_um):
+    across = [-3.6, -1.0, -0.013, 0.0, 0.4, 1.65, 3.6]
+    r1 = [0.0, 3.6, 1.2, 0.7, -0.5, 1.65, 30.0]
+    values = kit.stripe_ohm_array(facts, width_um, length_um, across, r1, corner, temp_c, body_tc)
+    for value, volts, end in zip(values, across, r1):
+        assert value == pytest.approx(
+            kit.stripe_ohm_across(facts, width_um, length_um, volts, end, corner, temp_c, body_tc),
+            rel=1e-13)
+
+
 # ----------------------------------------------------------------------------
 # Temperature
 # ----------------------------------------------------------------------------
@@ -259,3 +272,49 @@ def test_kit_file_removed(tmp_path, name):
     (copy_kit(tmp_path) / name).unlink()
     with pytest.raises(KitError, match=f"{name}: file not found"):
         kit.load(pdk_root=tmp_path, pdk="sky130A")
+
+
+# ----------------------------------------------------------------------------
+# Magic extraction figures
+# ----------------------------------------------------------------------------
+
+def test_stripe_capacitance_against_the_kit_figure():
+    # 1.06e-4 pF/um2 over weff x (l + 2.08), and 1.19 times that at the high section
+    facts = kit.load()
+    weff = 2.85 - facts.width_offset_um + 2 * facts.polycd_um
+    hand = 1.06e-16 * weff * (11.0 + 2.08)
+    assert kit.stripe_farad(facts, 2.85, 11.0) == pytest.approx(hand)
+    assert kit.stripe_farad(facts, 2.85, 11.0, "high") == pytest.approx(1.19 * hand)
+    assert kit.stripe_farad(facts, 2.85, 11.0, "low") == pytest.approx(0.81 * hand)
+    with pytest.raises(ValueError):
+        kit.stripe_farad(facts, 2.85, 11.0, "nominal")
+
+
+def test_metal_sheet_resistance():
+    assert kit.metal_sheet_ohm("metal1") == pytest.approx(0.125)
+    assert kit.metal_sheet_ohm("metal3") == pytest.approx(0.047)
+    with pytest.raises(ValueError):
+        kit.metal_sheet_ohm("metal9")
+
+
+def copy_tech(tmp_path):
+    source = kit.magic_tech()
+    folder = tmp_path / "sky130A" / "libs.tech" / "magic"
+    folder.mkdir(parents=True)
+    shutil.copy(source, folder / source.name)
+    return folder / source.name
+
+
+def test_missing_tech_file(tmp_path):
+    with pytest.raises(KitError, match="file not found"):
+        kit.metal_sheet_ohm("metal1", pdk_root=tmp_path, pdk="sky130A")
+
+
+def test_garbled_tech_file(tmp_path):
+    path = copy_tech(tmp_path)
+    text = path.read_text()
+    old = "resist (allm1)/metal1"
+    assert old in text, f"{old!r} is not in the Magic tech file"
+    path.write_text(text.replace(old, "resist (allm1)/metal1 x"))
+    with pytest.raises(KitError, match="metal1"):
+        kit.metal_sheet_ohm("metal1", pdk_root=tmp_path, pdk="sky130A")

@@ -1,0 +1,201 @@
+# ----------------------------------------------------------------------------
+# budget.py : INL, Rout and settling budget of the chosen unit
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import kit, model, sizing
+
+# ============================================================================
+# Wiring first estimates
+# ============================================================================
+# The straps run along a switch row of 21 units at an assumed 10 um pitch
+# and are fed from the centre, so each half carries half the row's current,
+# drawn evenly along 105 um. The link between the two halves of a path is
+# taken at its longest, across the array.
+
+STRAP_METAL        = "metal1"
+STRAP_WIDTH_UM     = 5.0
+STRAP_HALF_UM      = 105.0
+LINK_METAL         = "metal3"
+LINK_WIDTH_UM      = 1.0
+LINK_LENGTH_UM     = 100.0
+
+# ============================================================================
+# Budgets
+# ============================================================================
+
+BUDGET_NP_LSB        = 0.05
+BUDGET_DRIFT_LSB     = 0.05
+BUDGET_VC_LSB        = 0.10
+BUDGET_STRAP_LSB     = 0.05
+BUDGET_LINK_LSB      = 0.03
+BUDGET_SIMULATED_LSB = 0.25
+BUDGET_DNL_YIELD     = 0.95
+ROUT_MIN_OHM         = 900.0
+ROUT_MAX_OHM         = 1100.0
+SETTLE_SPEC_NS       = 20.0
+
+
+def peak_current(vref, rout_ohm):
+    return vref / (4 * rout_ohm)
+
+
+def strap_ohm(sheet_ohm, half_length_um, width_um):
+    # current drawn evenly along the half, so the far end sees half its resistance
+    return sheet_ohm * half_length_um / width_um / 2
+
+
+def strap_inl_lsb(vref, rout_ohm, bits, sheet_ohm, half_length_um=STRAP_HALF_UM,
+                  width_um=STRAP_WIDTH_UM):
+    lsb = vref / 2 ** bits
+    return peak_current(vref, rout_ohm) * strap_ohm(sheet_ohm, half_length_um, width_um) / lsb
+
+
+def link_ramp(network, link_ohm):
+    """Extra resistance per path, a ramp over the unary paths and half a link elsewhere."""
+    extra = np.full(network.paths, link_ohm / 2)
+    extra[network.nb:network.nb + network.unary] = np.linspace(0.0, link_ohm, network.unary)
+    return extra
+
+
+def inl_shift(first, second):
+    return float(np.max(np.abs(model.inl_curve(first.vout) - model.inl_curve(second.vout))))
+
+
+# ============================================================================
+# Terms
+# ============================================================================
+
+@dataclass(frozen=True)
+class Terms:
+    mismatch_p995:  float
+    systematic:     float
+    np_mismatch:    float
+    drift:          float
+    coefficient:    float
+    strap:          float
+    strap_ohm:      float
+    link:           float
+    link_ohm:       float
+    dnl_yield:      float
+    inl_yield:      float
+    rout:           dict
+    settle_ns:      float
+
+    @property
+    def simulated(self):
+        return self.np_mismatch + self.drift + self.coefficient + self.strap + self.link
+
+
+def terms(study):
+    given, sized, net = study.given, study.sized, study.network
+    corners = list(given.corners)
+
+    def curve(name, **options):
+        return sizing.corner_curve(given, sized, net, name, **options)
+
+    # N/P split of Ro against its mean
+    np_shift = []
+    for name in corners:
+        mean = 0.5 * (sized.ro_n[name] + sized.ro_p[name])
+        np_shift.append(inl_shift(curve(name), curve(name, ro_n=mean, ro_p=mean)))
+
+    # Ro against the resistors, which the stripes only cancel at tt
+    drift = []
+    for name in sizing.SYSTEMATIC:
+        mean = 0.5 * (sized.ro_n[name] + sized.ro_p[name])
+        tracking = sized.ro_mean_tt * sized.two_r_ohm[name] / sized.two_r_ohm["tt"]
+        drift.append(inl_shift(curve(name, ro_n=mean, ro_p=mean),
+                               curve(name, ro_n=tracking, ro_p=tracking)))
+
+    # voltage coefficient, and Rout from the chord values
+    coefficient, rout = [], {}
+    for name in corners:
+        solution = curve(name)
+        coefficient.append(inl_shift(solution, curve(name, coefficient=False)))
+        values = model.output_resistance(net, solution.path_ohm, solution.link_ohm)
+        rout[name] = (float(values.min()), float(values.max()))
+
+    # wiring
+    sheet = kit.metal_sheet_ohm(STRAP_METAL)
+    strap = max(strap_inl_lsb(given.corners[name].vref, rout[name][0], net.bits, sheet)
+                for name in corners)
+    link_ohm = kit.metal_sheet_ohm(LINK_METAL) * LINK_LENGTH_UM / LINK_WIDTH_UM
+    link = inl_shift(curve("tt", extra_ohm=link_ramp(net, link_ohm)), curve("tt"))
+
+    return Terms(
+        mismatch_p995=study.yields.inl_p995,
+        systematic=float(np.max(np.abs(study.systematic))),
+        np_mismatch=max(np_shift),
+        drift=max(drift),
+        coefficient=max(coefficient),
+        strap=strap,
+        strap_ohm=strap_ohm(sheet, STRAP_HALF_UM, STRAP_WIDTH_UM),
+        link=link,
+        link_ohm=link_ohm,
+        dnl_yield=study.yields.dnl,
+        inl_yield=study.yields.inl,
+        rout=rout,
+        settle_ns=study.choice.candidate.settle_ns,
+    )
+
+
+# ============================================================================
+# Table
+# ============================================================================
+
+@dataclass(frozen=True)
+class Row:
+    term:      str
+    predicted: str
+    budget:    str
+    status:    str
+
+
+def lsb_row(term, value, budget):
+    return Row(term, f"{value:.3f} LSB", f"{budget:.2f} LSB", "within" if value <= budget else "over")
+
+
+def rows(figures):
+
+    leaves = sizing.INL_LIMIT_LSB - figures.systematic - sizing.GRADIENT_LSB
+    table = [
+        lsb_row("INL, resistor mismatch, 99.5th percentile", figures.mismatch_p995, leaves),
+        lsb_row("INL, N/P mismatch of Ro over corners", figures.np_mismatch, BUDGET_NP_LSB),
+        lsb_row("INL, Ro against resistor drift at ss and ff", figures.drift, BUDGET_DRIFT_LSB),
+        lsb_row("INL, voltage coefficient of the stripes", figures.coefficient, BUDGET_VC_LSB),
+        lsb_row("INL, strap drop on vref and vss (estimate)", figures.strap, BUDGET_STRAP_LSB),
+        lsb_row("INL, link wiring inside the paths (estimate)", figures.link, BUDGET_LINK_LSB),
+        lsb_row("Sum of the simulated INL terms", figures.simulated, BUDGET_SIMULATED_LSB),
+        Row("INL, gradients after placement", "placement pending",
+            f"{sizing.GRADIENT_LSB:.2f} LSB", "flat term"),
+        Row("DNL yield, 0.5 LSB", f"{100 * figures.dnl_yield:.2f} %",
+            f">= {100 * BUDGET_DNL_YIELD:.0f} % (design {100 * sizing.YIELD_TARGET:.1f} %)",
+            "within" if figures.dnl_yield >= sizing.YIELD_TARGET else "over"),
+        Row("INL yield, 0.5 LSB with systematic and gradient", f"{100 * figures.inl_yield:.2f} %",
+            f">= {100 * sizing.YIELD_TARGET:.1f} %",
+            "within" if figures.inl_yield >= sizing.YIELD_TARGET else "over"),
+    ]
+    for name, (low, high) in figures.rout.items():
+        inside = ROUT_MIN_OHM <= low and high <= ROUT_MAX_OHM
+        table.append(Row(f"Rout at every code, {name}, untrimmed", f"{low:.0f} to {high:.0f} Ohm",
+                         f"{ROUT_MIN_OHM:.0f} to {ROUT_MAX_OHM:.0f} Ohm",
+                         "within" if inside else "over"))
+    table.append(Row(f"Settling, full scale to {sizing.SETTLE_LSB} LSB, network at ss",
+                     f"{figures.settle_ns:.2f} ns",
+                     f"{sizing.SETTLE_LIMIT_NS:g} ns of {SETTLE_SPEC_NS:g} ns",
+                     "within" if figures.settle_ns <= sizing.SETTLE_LIMIT_NS else "over"))
+    return table
+
+
+def format_rows(table, headings=("Contribution", "Predicted", "Budget", "Status")):
+    lines = [headings] + [(row.term, row.predicted, row.budget, row.status) for row in table]
+    widths = [max(len(line[column]) for line in lines) for column in range(len(headings))]
+    rule = "  ".join("-" * width for width in widths)
+    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(headings, widths)), rule]
+    text += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)) for line in lines[1:]]
+    text.append(rule)
+    return "\n".join(line.rstrip() for line in text)
