@@ -65,12 +65,16 @@ $(HDL21_VENV)/.ready: pyproject.toml
 test: all
 	$(VENV)/bin/python -m pytest -q
 
+# Both verdicts print before either one fails the target.
 signoff: all
 	@echo "Netlist path: $$(cat $(BUILD)/netlist/path.txt)"
-	signoff run signoff/dac8.toml; status=$$?; \
+	status=0; \
+	signoff run signoff/dac8.toml || status=1; \
+	signoff run signoff/dac6.toml || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-check: test signoff
+# The tests read the schematic runs that sign-off leaves, so sign-off goes first.
+check: signoff test
 
 clean:
 	rm -rf $(BUILD)

@@ -144,23 +144,30 @@ ss      3.0       2.97         9.29
 ff      3.6       1.57         4.91
 ======  ========  ===========  ===========
 
-Sized at tt, the NMOS then takes about 1.34 % of its path at ss in the
-extracted source unit, and the mismatch of the 2R paths against the R links
-that follows from it gives about 0.06 LSB of INL at ss in the tool's network
-model, above the 0.05 LSB budget of the drift term.
+Sized at tt, the NMOS takes about 1.19 % of its path at ss with the stripes
+at the high section, and 1.34 % in the extracted source unit, whose diffusion
+contacts add about 10 %. The INL that the switches cause at ss is small either
+way (about 0.035 LSB in a schematic run of the review, design review case 20),
+so the change is made for the margin of the source unit rows at the worst
+corner and not for INL.
 
 3.2 Change
 ----------
 
 Each switch is sized from the tool's own characterisation so that Ro is at
 most 1 % of its path at every corner, where the path at a corner takes that
-corner's resistor section. The worst corner is ss for both devices, which
-gives about 16 um for the NMOS and 51 um for the PMOS, and about 130 Ohm at
-tt. The two stripes of a path are shortened by the mean of Ro,n and Ro,p at
+corner's resistor section and 2R is that of the sized network. The worst
+corner is ss for both devices, which gives 16.2 um for the NMOS and 50.6 um
+for the PMOS, and about 131 Ohm and 134 Ohm at tt. Each switch is drawn as
+eight fingers and netlisted as one instance of one finger with m = 8, because
+a wide device of several fingers at these widths falls in a model bin that
+ngspice cannot evaluate (design review case 19). The two stripes of a path are shortened by the mean of Ro,n and Ro,p at
 tt, so the path is still 2R at the typical corner. Ro,n and Ro,p are then
 equal at ss and within about 3 % at tt and ff, inside the source unit row of
 0.8 to 1.25.
 
 The b7 fault of section 8.3 shrinks the wider NMOS tenfold as one finger of
-about 1.6 um, which stays inside a model bin. The switch gate load grows by
+1.62 um, which stays inside a model bin. Its INL is smaller than with the
+narrower switch, and the margin by which the fault is caught is reported
+rather than designed for. The switch gate load grows by
 about 20 %, and the vref driver of each level shifter is sized for it.

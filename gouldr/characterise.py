@@ -252,23 +252,23 @@ def _read_cache(path):
         return None
 
 
-def switch_figures(limits=LIMITS, pdk_root=None, pdk=None, ngspice="ngspice"):
+def switch_figures(limits=LIMITS, pdk_root=None, pdk=None, ngspice="ngspice", width_um=WIDTH_UM):
     """Ro * W of characterise(), from build/ where the same runs were made before."""
-    figures = _switch_figures(str(limits), pdk_root, pdk, ngspice)
+    figures = _switch_figures(str(limits), pdk_root, pdk, ngspice, float(width_um))
     return {name: dict(devices) for name, devices in figures}
 
 
-@functools.lru_cache(maxsize=4)
-def _switch_figures(limits, pdk_root, pdk, ngspice):
+@functools.lru_cache(maxsize=16)
+def _switch_figures(limits, pdk_root, pdk, ngspice, width_um):
     corners = load_corners(limits)
     lib = model_library(pdk_root, pdk)
     if os.sep not in ngspice and shutil.which(ngspice) is None:
         raise CharacteriseError(f"{ngspice} is not on PATH")
-    decks = {name: deck(corner, lib) for name, corner in corners.items()}
+    decks = {name: deck(corner, lib, width_um) for name, corner in corners.items()}
     path = CACHE / f"{_key(decks, lib, ngspice)}.json"
     cached = _read_cache(path) if path.is_file() else None
     if cached is None:
-        cached = characterise(corners, lib, ngspice)
+        cached = characterise(corners, lib, ngspice, width_um)
         try:
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(cached, indent=1) + "\n")

@@ -58,11 +58,15 @@ class SizingError(RuntimeError):
 # Inputs
 # ============================================================================
 
+# figures holds Ro * W of one wide finger. at_width, where given, gives the
+# same at another finger width, because a narrow finger reads 2 to 4 % higher.
+
 @dataclass(frozen=True)
 class Inputs:
-    facts:   kit.ResistorFacts
-    figures: Mapping
-    corners: Mapping
+    facts:    kit.ResistorFacts
+    figures:  Mapping
+    corners:  Mapping
+    at_width: object = None
 
 
 def check_figures(figures):
@@ -85,9 +89,15 @@ def check_figures(figures):
 
 def inputs(facts=None, figures=None, corners=None):
     facts = facts or kit.load()
-    figures = check_figures(figures if figures is not None else characterise.switch_figures())
+    at_width = None
+    if figures is None:
+        figures = characterise.switch_figures()
+
+        def at_width(width_um):
+            return check_figures(characterise.switch_figures(width_um=width_um))
+    figures = check_figures(figures)
     corners = corners or characterise.load_corners()
-    return Inputs(facts, figures, corners)
+    return Inputs(facts, figures, corners, at_width)
 
 
 def conditions(corner):
@@ -138,7 +148,13 @@ class Sized:
         return ro[corner] / self.two_r_ohm[corner]
 
 
-def size(given, width_um, series=1, parallel=1, r0_ohm=R0_OHM, nu=NU):
+def finger_figures(given, nmos, pmos):
+    """Ro * W of each device at its own finger width."""
+    at_n, at_p = given.at_width(nmos.finger_um), given.at_width(pmos.finger_um)
+    return {name: {"nmos": at_n[name]["nmos"], "pmos": at_p[name]["pmos"]} for name in given.corners}
+
+
+def size(given, width_um, series=1, parallel=1, r0_ohm=R0_OHM, nu=NU, refine=False):
     if width_um not in STRIPE_WIDTHS_UM:
         raise ValueError(f"res_xhigh_po comes in {STRIPE_WIDTHS_UM} um, not {width_um}")
     facts = given.facts
@@ -153,8 +169,17 @@ def size(given, width_um, series=1, parallel=1, r0_ohm=R0_OHM, nu=NU):
 
     nmos = switch_for(worst_width(given.figures, two_r, "nmos"))
     pmos = switch_for(worst_width(given.figures, two_r, "pmos"))
-    ro_n = {name: given.figures[name]["nmos"] / nmos.width_um for name in given.corners}
-    ro_p = {name: given.figures[name]["pmos"] / pmos.width_um for name in given.corners}
+    figures = given.figures
+
+    # two passes at the drawn finger widths
+    if refine and given.at_width:
+        for _ in range(2):
+            figures = finger_figures(given, nmos, pmos)
+            nmos = switch_for(worst_width(figures, two_r, "nmos"))
+            pmos = switch_for(worst_width(figures, two_r, "pmos"))
+        figures = finger_figures(given, nmos, pmos)
+    ro_n = {name: figures[name]["nmos"] / nmos.width_um for name in given.corners}
+    ro_p = {name: figures[name]["pmos"] / pmos.width_um for name in given.corners}
 
     # the two half arrays share 2R less the mean switch resistance at tt
     ro = 0.5 * (ro_n["tt"] + ro_p["tt"])
@@ -178,7 +203,7 @@ def size_unit(facts=None, stripe_um=None, r0_ohm=R0_OHM, nu=NU, series=None, par
     if stripe_um is None:
         chosen = study(given, r0_ohm=r0_ohm, nu=nu).choice.candidate
         stripe_um, series, parallel = chosen.width_um, chosen.series, chosen.parallel
-    return size(given, stripe_um, series or 1, parallel or 1, r0_ohm, nu).design
+    return size(given, stripe_um, series or 1, parallel or 1, r0_ohm, nu, refine=True).design
 
 
 # ============================================================================
@@ -391,6 +416,11 @@ def study(given=None, r0_ohm=R0_OHM, nu=NU, samples=SAMPLES, seed=SEED):
         choice = choose(result[0] for result in results)
         _, sized, systematic, found = next(result for result in results
                                            if result[0] == choice.candidate)
+
+        # the choice again, with its switches at their drawn finger widths
+        chosen = choice.candidate
+        sized = size(given, chosen.width_um, chosen.series, chosen.parallel, r0_ohm, nu, refine=True)
+        systematic = systematic_curve(given, sized, model.Network(STUDY_NB, nu))
         _STUDIES[key] = Study(given, model.Network(STUDY_NB, nu),
                               tuple(result[0] for result in results), choice, sized,
                               systematic, found)
@@ -401,8 +431,10 @@ def study(given=None, r0_ohm=R0_OHM, nu=NU, samples=SAMPLES, seed=SEED):
 # Block
 # ============================================================================
 
-SHIFTER = Shifter(pull_down=Switch(1, 4.0), latch=Switch(1, 1.0, 1.0),
-                  driver_n=Switch(1, 3.0), driver_p=Switch(1, 9.0))
+# The pull-downs flip the latch from 1.30 V of input at vref 3.6 V (fs,
+# -40 C), and the driver swings a unit's gates in 0.45 ns at ss.
+SHIFTER = Shifter(pull_down=Switch(2, 5.0), latch=Switch(1, 2.0, 0.5),
+                  driver_n=Switch(2, 3.0), driver_p=Switch(2, 9.0))
 
 BLOCK_NAMES = {(4, 4): "gouldr_dac8", (2, 4): "gouldr_dac6"}
 

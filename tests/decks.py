@@ -2,6 +2,7 @@
 # decks.py : runs a bench deck on a stand-in cell
 # ----------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -10,28 +11,61 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class DeckError(RuntimeError):
-    pass
+    def __init__(self, message, stdout=""):
+        super().__init__(message)
+        self.stdout = stdout
 
 
-def run_deck(deck, cells, workdir, params):
-    """Figures that a deck prints, as {name: [values]}, with cells in place of the DUT."""
+KIT_INIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+
+def kit_lines(corner):
+    """The kit's models at one corner and its standard cell netlist, from PDK_ROOT."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise DeckError("PDK_ROOT is not set, so the kit models cannot be read")
+    pdk = Path(pdk_root) / os.environ.get("PDK", "sky130A")
+    lib = pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+    cells = pdk / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    for path in (lib, cells):
+        if not path.is_file():
+            raise DeckError(f"{path} not found")
+    return [f".lib {lib} {corner}", f".include {cells}"]
+
+
+def run_deck(deck, cells, workdir, params, corner=None, timeout=300):
+    """Figures that a deck prints, as {name: [values]}, with cells in place of the DUT.
+
+    With a corner, the kit's models at that corner and its standard cells are
+    read first, under the kit's own ngspice settings.
+    """
     title, *body = Path(deck).read_text().splitlines()
     lines = [title]
     lines += [f".param {name}={value}" for name, value in params.items()]
+    lines += kit_lines(corner) if corner else []
     lines += [Path(cell).read_text() for cell in cells]
     lines += body
     combined = Path(workdir) / "deck.sp"
     combined.write_text("\n".join(lines) + "\n")
-    (Path(workdir) / ".spiceinit").write_text("set num_threads=1\n")
+    (Path(workdir) / ".spiceinit").write_text(KIT_INIT if corner else "set num_threads=1\n")
 
     result = subprocess.run(["ngspice", "-b", combined.name], cwd=workdir,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise DeckError(f"ngspice failed on {deck}:\n{log[-2000:]}")
+        raise DeckError(f"ngspice failed on {deck}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}",
+                        result.stdout)
 
+    return read_figures(result.stdout)
+
+
+def read_figures(text):
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))

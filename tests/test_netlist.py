@@ -1,27 +1,54 @@
 # ----------------------------------------------------------------------------
-# test_netlist.py : unit netlist, plain SPICE against the Hdl21 reference
+# test_netlist.py : plain SPICE against the Hdl21 references
 # ----------------------------------------------------------------------------
 
+import dataclasses
 from pathlib import Path
 
 import pytest
 
-from gouldr import netlist, sizing
+from gouldr import block, netlist, sizing
 from gouldr.design import Switch, UnitDesign
 
 ROOT = Path(__file__).resolve().parents[1]
-REFERENCE = ROOT / "tests" / "cases" / "gouldr_unit.hdl21.spice"
-BUILT = ROOT / "build" / "netlist" / "gouldr_unit.spice"
+CASES = ROOT / "tests" / "cases"
+BUILT = ROOT / "build" / "netlist"
+NAMES = ("gouldr_unit", "gouldr_dac8", "gouldr_dac6")
+SHAPES = {"gouldr_dac8": (4, 4), "gouldr_dac6": (2, 4)}
 
 
-def test_plain_spice_equals_the_hdl21_reference():
-    reference = netlist.parse(REFERENCE.read_text())
-    plain = netlist.parse(netlist.spice(netlist.unit_cell(sizing.size_unit())))
-    assert plain == reference
+def plain(name):
+    if name == "gouldr_unit":
+        return netlist.spice(netlist.unit_cell(sizing.size_unit()))
+    return netlist.spice(block.block_cells(sizing.size_block(*SHAPES[name])))
 
 
-def test_built_netlist_equals_the_reference():
-    assert netlist.parse(BUILT.read_text()) == netlist.parse(REFERENCE.read_text())
+def reference(name):
+    return netlist.parse((CASES / f"{name}.hdl21.spice").read_text())
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_plain_spice_equals_the_hdl21_reference(name):
+    assert netlist.parse(plain(name)) == reference(name)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_built_netlist_equals_the_reference(name):
+    assert netlist.parse((BUILT / f"{name}.spice").read_text()) == reference(name)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_built_netlist_holds_every_cell_it_uses(name):
+    cells = netlist.parse((BUILT / f"{name}.spice").read_text())
+    netlist.check_references(cells, netlist.standard_cells())
+    assert (BUILT / "path.txt").read_text().strip() in ("hdl21", "plain")
+
+
+def test_reference_sees_a_changed_block_device():
+    design = sizing.size_block(2, 4)
+    shifter = dataclasses.replace(design.shifter, latch=Switch(1, 1.0, 1.0))
+    changed = netlist.spice(block.block_cells(dataclasses.replace(design, shifter=shifter)))
+    assert netlist.parse(changed) != reference("gouldr_dac6")
 
 
 def test_unit_ports_and_stripe_ends():
@@ -34,9 +61,11 @@ def test_unit_ports_and_stripe_ends():
     assert cell["devices"]["rb"][1] == ("mid", "out", "vss")
     assert cell["devices"]["rb"][0] == "sky130_fd_pr__res_xhigh_po_2p85"
 
-    fingers = [device for name, device in cell["devices"].items() if name.startswith("mn")]
-    assert len(fingers) == 4
-    assert sum(device[2]["w"] for device in fingers) == pytest.approx(13.5)
+    # four fingers of 3.375 um as one instance with m = 4
+    model, nodes, params = cell["devices"]["mn"]
+    assert nodes == ("sw", "in", "vss", "vss")
+    assert (params["w"], params["m"]) == (3.375, 4)
+    assert params["w"] * params["m"] == pytest.approx(13.5)
 
 
 def test_a_changed_device_is_seen():
@@ -54,3 +83,18 @@ def test_a_changed_device_is_seen():
 def test_garbled_netlists_are_refused(text):
     with pytest.raises(ValueError):
         netlist.parse(text)
+
+
+def test_an_empty_stripe_array_is_refused():
+    with pytest.raises(ValueError):
+        netlist.stripes("ra", "sky130_fd_pr__res_xhigh_po_5p73", 22.4, "sw", "mid", series=0)
+
+
+def test_a_cell_instance_is_written_without_parameters():
+    top = netlist.Cell("top", ("a", "y", "vlogic", "vss"))
+    top.devices.append(netlist.instance("g1", "sky130_fd_sc_hd__inv_1",
+                                        {"A": "a", "Y": "y", "VPWR": "vlogic", "VPB": "vlogic",
+                                         "VGND": "vss", "VNB": "vss"}, netlist.standard_cells()))
+    cells = netlist.parse(netlist.spice(top))
+    assert cells["top"]["devices"]["g1"] == ("sky130_fd_sc_hd__inv_1",
+                                              ("a", "vss", "vss", "vlogic", "vlogic", "y"), {})

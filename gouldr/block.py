@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# block.py : segmented DAC block, decoder and level shifter
+# ----------------------------------------------------------------------------
+
+from .netlist import NFET, PFET, Cell, fingers, instance, standard_cells, stripes, unit_cell
+
+SHIFTER_NAME = "gouldr_shifter"
+LOGIC_CELL = "sky130_fd_sc_hd__{}"
+LOGIC_SUPPLY = {"VPWR": "vlogic", "VPB": "vlogic", "VGND": "vss", "VNB": "vss"}
+
+
+def block_ports(design):
+    return tuple(f"b{bit}" for bit in range(design.bits)) + ("out", "vref", "vlogic", "vss")
+
+
+def path_names(design):
+    """Names of the 2R paths in model order."""
+    return ([f"b{bit}" for bit in range(design.nb)]
+            + [f"t{level}" for level in range(1, design.unary + 1)] + ["up", "down"])
+
+
+def decoder_ports(nb, nu):
+    return (tuple(f"b{bit}" for bit in range(nb + nu)) + tuple(f"q{bit}" for bit in range(nb))
+            + tuple(f"t{level}" for level in range(1, 2 ** nu)) + ("vlogic", "vss"))
+
+
+# ============================================================================
+# Decoder
+# ============================================================================
+
+class Logic:
+    """A cell of kit logic gates that tracks the number of gates before each net."""
+
+    def __init__(self, name, ports, library):
+        self.cell = Cell(name, ports)
+        self.library = library
+        self.depth = {}
+        self.count = 0
+
+    def gate(self, kind, inputs, output=None):
+        model = LOGIC_CELL.format(kind)
+        if model not in self.library:
+            raise ValueError(f"{self.cell.name}: no kit cell named {model!r}")
+        free = [port for port in self.library[model] if port not in inputs and port not in LOGIC_SUPPLY]
+        if len(free) != 1:
+            raise ValueError(f"{self.cell.name}: {model} does not have exactly one output besides {list(inputs)}")
+
+        self.count += 1
+        output = output or f"w{self.count}"
+        pins = {**inputs, **LOGIC_SUPPLY, free[0]: output}
+        self.cell.devices.append(instance(f"g{self.count}", model, pins, self.library))
+        self.depth[output] = 1 + max(self.depth.get(net, 0) for net in inputs.values())
+        return output
+
+    def delay(self, net, depth, output=None):
+        """net passed through buffers until it lies depth gates from the inputs."""
+        while self.depth.get(net, 0) < depth:
+            last = self.depth.get(net, 0) == depth - 1
+            net = self.gate("buf_1", {"A": net}, output if last else None)
+        if output is not None and net != output:
+            raise ValueError(f"{self.cell.name}: {net} already lies {depth} gates deep")
+        return net
+
+    def thermometer(self, bits, names=None):
+        """Nets t1 .. t(2^n - 1) of the n bits (LSB first), tk high when their value is at least k."""
+        if len(bits) == 1:
+            return list(bits)
+
+        # row and column thermometers of equal depth
+        split = len(bits) // 2
+        low, high = self.thermometer(bits[:split]), self.thermometer(bits[split:])
+        depth = max(self.depth.get(net, 0) for net in low + high)
+        low = [self.delay(net, depth) for net in low]
+        high = [self.delay(net, depth) for net in high]
+
+        # tk = h(a+1) or (h(a) and l(c)) for k = a 2^split + c, with h(0) = l(0) = 1
+        outputs = []
+        for level in range(1, 2 ** len(bits)):
+            row, column = divmod(level, 2 ** split)
+            name = names[level - 1] if names else None
+            if column == 0:
+                net = self.gate("buf_1", {"A": high[row - 1]}, name)
+            elif row == 0:
+                net = self.gate("or2_1", {"A": high[0], "B": low[column - 1]}, name)
+            elif row == len(high):
+                net = self.gate("and2_1", {"A": high[row - 1], "B": low[column - 1]}, name)
+            else:
+                net = self.gate("a21o_1", {"A1": high[row - 1], "A2": low[column - 1], "B1": high[row]},
+                                name)
+            outputs.append(net)
+        return outputs
+
+
+def decoder_cell(name, nb, nu, library):
+    logic = Logic(name, decoder_ports(nb, nu), library)
+    msbs = [f"b{bit}" for bit in range(nb, nb + nu)]
+    levels = [f"t{level}" for level in range(1, 2 ** nu)]
+
+    levels_made = logic.thermometer(msbs, levels if nu > 1 else None)
+    depth = max(1, max(logic.depth.get(net, 0) for net in levels_made))
+    if nu == 1:
+        logic.delay(msbs[0], depth, levels[0])
+
+    # LSBs through as many buffers as the thermometer has gates
+    for bit in range(nb):
+        logic.delay(f"b{bit}", depth, f"q{bit}")
+    return logic.cell
+
+
+# ============================================================================
+# Level shifter
+# ============================================================================
+
+def shifter_cell(shifter, library):
+    """in high (vlogic domain) drives out low (vref domain), which turns a unit's PMOS on."""
+    cell = Cell(SHIFTER_NAME, ("in", "out", "vref", "vlogic", "vss"))
+    cell.devices.append(instance("inverter", LOGIC_CELL.format("inv_1"),
+                                 {"A": "in", "Y": "inb", **LOGIC_SUPPLY}, library))
+
+    # pull-downs against the cross-coupled pair
+    cell.devices += fingers("mdt", NFET, shifter.pull_down, ("x", "in", "vss", "vss"))
+    cell.devices += fingers("mdc", NFET, shifter.pull_down, ("xb", "inb", "vss", "vss"))
+    cell.devices += fingers("mlt", PFET, shifter.latch, ("x", "xb", "vref", "vref"))
+    cell.devices += fingers("mlc", PFET, shifter.latch, ("xb", "x", "vref", "vref"))
+
+    # switch gate driver
+    cell.devices += fingers("mon", NFET, shifter.driver_n, ("out", "xb", "vss", "vss"))
+    cell.devices += fingers("mop", PFET, shifter.driver_p, ("out", "xb", "vref", "vref"))
+    return cell
+
+
+# ============================================================================
+# Block
+# ============================================================================
+
+def unit_cells(design):
+    """One cell per distinct unit name, in model order of first use."""
+    cells = {}
+    for unit in design.units:
+        if unit.name in cells and cells[unit.name][0] != unit:
+            raise ValueError(f"two different source units are both named {unit.name!r}")
+        cells.setdefault(unit.name, (unit, unit_cell(unit)))
+    return [cell for _unit, cell in cells.values()]
+
+
+def block_cells(design, standard=None):
+    """Every cell of the block apart from the kit's, the top cell last."""
+    paths = path_names(design)
+    if len(design.units) != len(paths):
+        raise ValueError(f"{design.name}: {len(design.units)} source units for {len(paths)} paths")
+
+    standard = standard_cells() if standard is None else standard
+    units = unit_cells(design)
+    shifter = shifter_cell(design.shifter, standard)
+    decoder = decoder_cell(f"{design.name}_decoder", design.nb, design.nu, standard)
+    library = {**standard, **{cell.name: cell.ports for cell in (*units, shifter, decoder)}}
+    top = Cell(design.name, block_ports(design))
+
+    # decoder
+    top.devices.append(instance("decoder", decoder.name, {port: port for port in decoder.ports}, library))
+
+    # level shifters
+    switched = paths[:design.nb + design.unary]
+    drive = {path: f"q{path[1:]}" if path.startswith("b") else path for path in switched}
+    for path in switched:
+        top.devices.append(instance(f"shift_{path}", SHIFTER_NAME,
+                                    {"in": drive[path], "out": f"g{path}", "vref": "vref",
+                                     "vlogic": "vlogic", "vss": "vss"}, library))
+
+    # source units, with the termination pair always on
+    node = {**{f"b{bit}": f"n{bit}" for bit in range(design.nb)},
+            **{f"t{level}": "out" for level in range(1, design.unary + 1)},
+            "up": "term", "down": "term"}
+    gate = {**{path: f"g{path}" for path in switched}, "up": "vss", "down": "vref"}
+    for path, unit in zip(paths, design.units):
+        top.devices.append(instance(f"unit_{path}", unit.name,
+                                    {"in": gate[path], "out": node[path], "vref": "vref", "vss": "vss"},
+                                    library))
+
+    # links from the termination node to out, r1 toward out
+    unit = design.unit
+    chain = ["term"] + [f"n{bit}" for bit in range(design.nb)] + ["out"]
+    for index in range(len(chain) - 1):
+        top.devices += stripes(f"link{index}", unit.stripe_model, design.link_length_um,
+                               chain[index], chain[index + 1], unit.series, unit.parallel)
+
+    # array end dummies
+    for index in range(2):
+        top.devices += stripes(f"dummy{index}", unit.stripe_model, unit.stripe_length_um, "vss", "vss")
+
+    return [*units, shifter, decoder, top]

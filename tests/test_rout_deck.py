@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# test_rout_deck.py : output resistance bench on stand-in networks
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from decks import DeckError, figure, read_figures, run_deck
+from test_static_deck import NOTHING_PLANTED
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+BITS = {"dac8": 8, "dac6": 6}
+
+
+def run_rout(variant, cell, folder, **planted):
+    params = {"vdd": 3.3, "vlogic": 1.8, "cload": "2p"}
+    if planted:
+        params |= NOTHING_PLANTED | planted
+    figures = run_deck(ROOT / "benches" / variant / "rout.sp", [CASES / cell], folder,
+                       params, corner="tt")
+    curve = np.loadtxt(Path(folder) / "rout_curve.txt")
+    return figure(figures, "rout_min_ohm")[0], figure(figures, "rout_max_ohm")[0], curve
+
+
+@pytest.mark.parametrize("variant", ["dac8", "dac6"])
+def test_ideal_network_is_1_kohm_at_every_code(variant, tmp_path):
+    least, greatest, curve = run_rout(variant, f"{variant}_ideal.spice", tmp_path)
+
+    codes = 2 ** BITS[variant]
+    assert least == pytest.approx(1000, rel=1e-6)
+    assert greatest == pytest.approx(1000, rel=1e-6)
+    assert curve.shape == (codes, 2)
+    assert np.array_equal(curve[:, 0], np.arange(codes))
+    assert np.allclose(curve[:, 1], 1000, rtol=1e-6)
+
+
+def test_short_t8_path(tmp_path):
+    # 16 kOhm over 15 paths of g, one of 1.25 g and the ladder
+    least, greatest, _ = run_rout("dac8", "dac8_short_t8.spice", tmp_path)
+
+    assert least == pytest.approx(16000 / 16.25, rel=1e-5)
+    assert greatest == pytest.approx(16000 / 16.25, rel=1e-5)
+
+
+@pytest.mark.parametrize("lower, higher", [(1200, 900), (900, 1200)])
+def test_least_and_greatest_in_either_order(lower, higher, tmp_path):
+    least, greatest, curve = run_rout("dac8", "dac8_planted.spice", tmp_path,
+                                      planted_rout_code_a=40, planted_rout_ohm_a=lower,
+                                      planted_rout_code_b=200, planted_rout_ohm_b=higher)
+
+    assert least == pytest.approx(900, rel=1e-6)
+    assert greatest == pytest.approx(1200, rel=1e-6)
+    assert curve[40, 1] == pytest.approx(lower, rel=1e-6)
+    assert curve[200, 1] == pytest.approx(higher, rel=1e-6)
+    others = np.delete(curve[:, 1], [40, 200])
+    assert np.allclose(others, 1000, rtol=1e-6)
+
+
+@pytest.mark.parametrize("variant", ["dac8", "dac6"])
+def test_code_without_operating_point_fails(variant, tmp_path):
+    with pytest.raises(DeckError) as error:
+        run_rout(variant, f"{variant}_no_solution.spice", tmp_path)
+    assert "rout_min_ohm" not in str(error.value)
+    assert read_figures(error.value.stdout) == {}
+
+
+def test_output_outside_the_rails_fails(tmp_path):
+    with pytest.raises(DeckError) as error:
+        run_rout("dac8", "dac8_planted.spice", tmp_path, planted_code_a=200, planted_lsb_a=300)
+    assert "rout: the output leaves the rails" in str(error.value)
+    assert read_figures(error.value.stdout) == {}

@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# test_tool_vs_ngspice.py : network model against the schematic bench runs
+# ----------------------------------------------------------------------------
+# The curves come from the last `signoff run signoff/dac8.toml`, which make
+# check runs ahead of the tests. A run folder whose netlist is not the one
+# just built fails, so an old run is never compared.
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gouldr import agreement, model, netlist, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "build" / "signoff" / "dac8" / "spec"
+BUILT = ROOT / "build" / "netlist" / "gouldr_dac8.spice"
+CORNERS = ("tt", "ss", "ff")
+SAMPLES = 40
+CODES = 256
+
+
+def run_folder(bench, corner, sample=None):
+    pattern = f"{corner}_*" if sample is None else f"{corner}_*_sample_{sample}"
+    found = [path for path in (SPEC / bench).glob(pattern)
+             if sample is not None or "_sample_" not in path.name]
+    if len(found) != 1:
+        raise agreement.AgreementError(
+            f"expected one {bench} run at {corner} sample {sample} under {SPEC}, found {len(found)}; "
+            "run signoff run signoff/dac8.toml first")
+    folder = found[0]
+    simulated = netlist.parse((folder / "cells.spice").read_text())
+    built = netlist.parse(BUILT.read_text())
+    stale = [name for name in built if simulated.get(name) != built[name]]
+    if stale:
+        raise agreement.AgreementError(f"{folder} simulated another netlist ({', '.join(stale)} differ)")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizing.size_block(4, 4)
+
+
+@pytest.fixture(scope="module")
+def given():
+    return sizing.inputs()
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_predicts_the_schematic_inl_and_rout(design, given, corner):
+    vout = agreement.read_curve(run_folder("static", corner) / "static_vout.txt", CODES)
+    rout = agreement.read_curve(run_folder("rout", corner) / "rout_curve.txt", CODES)
+    predicted = agreement.predict(design, corner, given=given)
+
+    found = agreement.Agreement(agreement.inl_error_lsb(predicted.vout, vout),
+                                agreement.rout_error(predicted.rout_ohm, rout))
+    print(f"{corner}: INL gap {found.inl_error_lsb:.4f} LSB, Rout gap {100 * found.rout_error:.3f} %")
+    assert found.holds, found
+
+
+@pytest.mark.xfail(strict=True, reason="Ro,n and Ro,p are within 3 % at every corner, so swapping them "
+                                       "moves the INL curve by less than the 0.05 LSB tolerance")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_model_with_swapped_switches_fails_the_comparison(design, given, corner):
+    vout = agreement.read_curve(run_folder("static", corner) / "static_vout.txt", CODES)
+    rout = agreement.read_curve(run_folder("rout", corner) / "rout_curve.txt", CODES)
+    swapped = agreement.predict(design, corner, swap=True, given=given)
+
+    found = agreement.Agreement(agreement.inl_error_lsb(swapped.vout, vout),
+                                agreement.rout_error(swapped.rout_ohm, rout))
+    assert not found.holds, found
+
+
+def test_inl_spread_over_the_samples_matches_the_model(design, given):
+    curves = [model.inl_curve(agreement.read_curve(run_folder("static", "tt", sample) / "static_vout.txt",
+                                                   CODES))
+              for sample in range(1, SAMPLES + 1)]
+    simulated = agreement.spread_lsb(np.array(curves))
+    predicted = agreement.predicted_spread(design, given=given)
+    ratio = agreement.spread_ratio(predicted, simulated)
+    print(f"INL spread {simulated:.4f} LSB over {SAMPLES} samples, model {predicted:.4f} LSB, ratio {ratio:.3f}")
+    assert abs(ratio - 1) <= agreement.SPREAD_TOLERANCE
