@@ -41,8 +41,10 @@ it names is built (each such part stands in the pending list).
      - Budget lines for links and straps, links on metal 3 of 1 um or more or
        of equal length, straps sized from the 0.83 mA peak and fed from the
        centre.
-     - static bench after rc extraction, tool link and strap terms
-     - open
+     - ``make size`` (link and strap terms in the budget table, the strap
+       estimate over its budget for a 5 um metal 1 strap), static bench after
+       rc extraction
+     - open until the layout
    * - 3
      - Centre-out and sequential placement both give 0.36 to 0.41 LSB under a
        quadratic gradient, so the comparison could not separate them.
@@ -61,15 +63,18 @@ it names is built (each such part stands in the pending list).
        extracted netlist.
      - ``tests/test_kit_ngspice.py`` (one stripe at 0 V and 3.6 V, both
        orientations), ``tests/test_layout.py`` (r1 read back from the
-       extracted source unit)
-     - closed for the source unit
+       extracted source unit), ``tests/test_model.py`` (vectorised kit
+       equation), ``tests/test_tool_vs_ngspice.py`` (model INL curve against
+       the schematic at tt, ss and ff)
+     - closed for the source unit and the schematic
    * - 5
      - The DNL yield table used one stripe's sigma for a two-stripe path.
      - low
      - Corrected table.
      - ``make mismatch`` (model with two stripes per path),
-       tool MC against the 40-sample ngspice MC
-     - open
+       ``tests/test_tool_vs_ngspice.py`` (INL spread of the 40 schematic
+       samples against the model)
+     - closed for the schematic
    * - 6
      - Hdl21 7.0 does not install under the system Python 3.13, and the
        fallback would have nothing to compare with.
@@ -83,11 +88,13 @@ it names is built (each such part stands in the pending list).
      - The b7 fault patch could crash ngspice with 0.34 um fingers, and a
        crash is no catch.
      - low
-     - The patch draws one finger of 1.35 um, a test checks the model bin, and
-       the Ro floor was dropped.
-     - ``tests/test_layout.py`` (one 1.35 um finger draws), faults check and
-       model-bin test
-     - open
+     - The patch draws one finger of a tenth of the width (1.70 um with the
+       switch of case 19), a test checks the model bin, and the Ro floor was
+       dropped.
+     - ``tests/test_layout.py`` (one 1.35 um finger draws),
+       ``tests/test_faults.py`` (the patched finger simulates at tt, ss and
+       ff), faults check of ``signoff run``
+     - closed for the schematic
    * - 8
      - The CI budget undercounted the fault copies (about 18 min, 46 min in
        all before installs).
@@ -137,9 +144,9 @@ section 3.
      - The stripe is chosen for 99.5 % yield of both DNL and INL with the
        systematic and gradient terms added, and the row ``inl_mismatch``
        holds INL in all 40 mismatch samples.
-     - ``make mismatch``, row ``inl_mismatch`` (pending until the static
-       bench exists), stripe choice in the sizing study
-     - open
+     - ``make size`` (stripe search, 5.73 um chosen at 99.95 % predicted INL
+       yield), row ``inl_mismatch`` on the schematic over 40 samples
+     - closed for the schematic
    * - 12
      - A shunt trim to VREF/2 scales the swing by 0.90 at ss, so code 0 gives
        about 12.9 LSB and code 255 about 243 LSB while INL, DNL and both Rout
@@ -148,9 +155,9 @@ section 3.
      - The shunt trim is dropped, and the rows ``zero_error`` and
        ``full_scale_error`` hold both end points to the transfer function at
        every corner.
-     - rows ``zero_error`` and ``full_scale_error`` (pending until the static
-       bench exists)
-     - open
+     - rows ``zero_error`` and ``full_scale_error`` on the schematic at tt,
+       ss and ff
+     - closed for the schematic
 
 3 Review of the changes
 =======================
@@ -182,8 +189,10 @@ finding changed the text of the changes, and none eased a limit.
      - The search keeps only candidates whose network settles within 18 ns at
        ss. Where none reaches 99.5 % INL yield, the best is reported and
        ``inl_mismatch`` takes the out-of-reach route.
-     - sizing study report, step bench at ss
-     - open
+     - ``make size`` (18 candidates, network settling at ss from an Elmore
+       estimate with the kit's stripe capacitance, 5.73 um chosen at
+       16.55 ns), step bench at ss
+     - closed for the sizing, open for the step bench
    * - 14
      - The rule could have no solution, because 5.73 um is the widest stripe
        and width alone was searched. The gradient sign, the meaning of the
@@ -192,8 +201,10 @@ finding changed the text of the changes, and none eased a limit.
      - The search runs over width, series count and parallel count, takes the
        worse of ss and ff code by code, adds the gradient term with both signs
        and finds the placement for each candidate.
-     - sizing study, with a test case that no single stripe passes
-     - open
+     - ``make size``, ``tests/test_sizing.py`` (the choice in both orders,
+       a candidate just past and just inside 18 ns, a search that no
+       candidate passes)
+     - closed
    * - 15
      - No fixed series trim meets both Rout rows, since Rout at ss over Rout
        at ff is 1.36 in simulation (1149 to 1151 Ohm and 847 to 849 Ohm
@@ -228,11 +239,156 @@ finding changed the text of the changes, and none eased a limit.
      - low
      - The spread of INL over the 40 ngspice samples is compared with the
        tool's prediction within 20 %.
-     - tool against ngspice in the sizing study
-     - open
+     - ``tests/test_tool_vs_ngspice.py`` (spread of INL over the 40
+       schematic samples against the model)
+     - closed for the schematic
 
 The reader also checked these parts and found them sound: the mismatch table
 of case 11 (reproduced within sampling), the scale factor of 0.90 and the end
 points of case 12, the definitions of ``zero_error_lsb`` and
 ``full_scale_lsb`` (errors of 0.003 LSB or less at every corner in the
 reader's model), and that a series trim leaves the unloaded output unchanged.
+
+4 Review of the switch sizing
+=============================
+
+Sizing each switch at its worst corner (plan changes, section 3) was reviewed
+by a reader who had no part in it and got only the plan, the style rules and
+the change. The reader worked the cases in ngspice with the kit models and
+a numpy nodal model of the network. The figures below come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 19
+     - A 16 um NMOS drawn with more than one finger falls in the kit's 15 to
+       20 um bin, which ngspice evaluates from the narrow finger and stops
+       on (Pclm negative at nf = 3, 4 and 8, Ro 6 % low at nf = 2).
+     - high
+     - Each switch is netlisted as one instance of one finger with m = 8,
+       so the bin follows the 2.13 um or 6.415 um finger.
+     - every schematic bench run (an ngspice fatal voids the run),
+       ``tests/test_netlist.py`` (m holds the fingers)
+     - closed
+   * - 20
+     - The change's case was overstated. With the stripes at the high
+       section, switch INL at ss is 0.035 LSB sized at tt and 0.032 LSB
+       sized at ss, so the change gains 0.003 LSB.
+     - medium
+     - Case text corrected. The change stays for the share of the path at
+       the worst corner. The model keeps the resistor section of each
+       corner.
+     - ``make size`` (drift term 0.015 LSB, N/P term 0.025 LSB),
+       ``tests/test_tool_vs_ngspice.py``
+     - closed
+   * - 21
+     - The b7 fault shrinks with the wider NMOS: 0.61, 0.79 and 0.53 LSB at
+       tt, ss and ff in the reader's network, so it is caught by 0.03 LSB
+       at ff.
+     - medium
+     - None to the sizing, because the fault's margin never constrains it.
+       The row fails when any corner misses, and ss leaves 0.29 LSB.
+     - faults check of ``signoff run``
+     - open until the faults check runs on the block
+   * - 22
+     - A network sized below 1 kOhm for the trim needs wider switches than a
+       16 kOhm path gives.
+     - low
+     - The widths come from 2R of the sized network at each corner.
+     - ``tests/test_sizing.py``
+     - closed
+   * - 23
+     - Ro times W of one 10 um finger reads 2 to 3.5 % low against the
+       drawn fingers, so the NMOS sat at 1.03 % of its path at ss.
+     - low
+     - The tool characterises each device again at its drawn finger width
+       and sizes from that (NMOS 8 x 2.13 um, PMOS 8 x 6.415 um).
+     - ``make size``, ``tests/test_characterise.py``
+     - closed
+   * - 24
+     - The larger switch slows the level shifter's output rise, and the
+       reader's chain from input to switch reached 1.83 ns at ss against
+       2 ns.
+     - low
+     - The shifter is sized with one real unit as its load (0.8 ns from the
+       decoded bit to the switch gate at ss).
+     - step bench at ss
+     - open until the step bench
+
+5 Review of the bench sweeps
+============================
+
+The warm sweeps of the static and rout benches (plan changes, section 4)
+were reviewed the same way, on the reader's own network of the plan's
+topology with the kit models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 25
+     - The warm sweep still leaves its branch at ss (code 1 to 2, ``out`` at
+       -10 V and up to 67 V after) and at ff in the test current sweep
+       (-250 V at code 195), with ``itl2`` at 400 or 5,000.
+     - high
+     - A run that leaves the branch is voided, so no false figure is given,
+       and its row is reported as not measured. The reader proposed a
+       bounded copy of the stripe model in the benches. It is not taken,
+       because the sign-off supplies the kit's model and drops a deck's own
+       copy of a kit device.
+     - static and rout benches at ss and ff, voided runs counted in the
+       closing note
+     - open
+   * - 26
+     - The rails check misses a root of two stripes past the pole that keeps
+       ``out`` 3.7 LSB low inside the rails at code 128 while 123 mA flows
+       into ``vref``.
+     - medium
+     - A current from ``vref`` outside 0 to 2 mA at any code voids the run.
+     - ``tests/test_static_deck.py`` and ``tests/test_rout_deck.py``
+       (stand-ins inside and outside the current window)
+     - closed
+   * - 27
+     - A sweep at ss took 23 times the Newton iterations of tt in the
+       reader's network.
+     - medium
+     - The cost per point is measured at every corner.
+     - CI time and cost per point in the closing note
+     - open
+   * - 28
+     - A rails check over the ramp points would void every rout run, since
+       the test current lifts ``out`` while ``vref`` is low.
+     - low
+     - The checks and the figures take codes 0 and above only, from the
+       eleventh point, with the bits of code 0 on the ramp.
+     - ``tests/test_rout_deck.py`` (ideal stand-in passes)
+     - closed
+   * - 29
+     - ``floor()`` in a behavioural source can return one ulp low, which
+       dropped a thermometer output in the reader's decode.
+     - low
+     - The benches decode from code plus one half divided by a power of two,
+       which is exact in binary.
+     - ``tests/test_static_deck.py`` (ideal stand-in holds INL within 1e-3
+       LSB at every code)
+     - closed
+
+The reader also found these parts sound: the 10 uA secant against ``tf``
+(within 3.1 to 4.2 ppm at every code checked at all three corners), ``out``
+past ``vref`` at full scale by at most 5.5 mV at ss, the resolution of the
+difference of two sweeps (warm against cold ``out`` within 3.1 uV at tt),
+and the state of each level shifter after the ramp (``out`` at code 0 equal
+to the cold operating point at all three corners).

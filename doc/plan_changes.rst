@@ -171,3 +171,55 @@ The b7 fault of section 8.3 shrinks the wider NMOS tenfold as one finger of
 narrower switch, and the margin by which the fault is caught is reported
 rather than designed for. The switch gate load grows by
 about 20 %, and the vref driver of each level shifter is sized for it.
+
+4 Warm sweeps in the static and rout benches
+============================================
+
+4.1 Case
+--------
+
+The stripe model of the PDK lowers its resistance with the field along the
+stripe without a bound, so a stripe with more than about 145 V across it has a
+negative resistance, and the DC equations of the block have false roots that
+rest on one or two such stripes. In the first schematic runs of the static
+bench, 5 of the 40 mismatch samples at tt started their code sweep on such a
+root (``out`` at about 63 V, one stripe of path t7 at -123 V and +65 V), and
+the tt run slid onto one at code 2. A ``tf`` at each code, as section 8.2 has
+it for the rout bench, starts a cold operating point at every code, and gave
+63 Ohm at codes 224, 225 and 239 at tt for the same reason.
+
+Under the kit's own compatibility mode (``ngbehavior`` hsa, which the sign-off
+sets for every simulation), an iterate that overflows the field term of the
+stripe model is an error, and ngspice falls back on a cold start. The
+gouldr_dac6 sweep at tt then left the branch at its first point even with the
+changes below. Gmin steps at every point (``noopiter``) kept it on the branch
+at tt, at 30 s for 74 points, but took 2 to 5 minutes for each 8-bit run and
+still failed in some samples. A continuation in VREF at each code, bits that
+move in quarter steps, a transient staircase, a larger gmin, other pivot
+tolerances and the KLU solver did not help or cost too much.
+
+4.2 Change
+----------
+
+Both benches step the code in one warm ``dc`` sweep, which starts ten points
+early with ``vref`` rising from 0 V to VREF and the bits of code 0 applied. A
+Newton run of up to 400 iterations per point (``itl2``) keeps a flipping level
+shifter from falling back on a cold start at most points.
+
+The project's sign-off configurations run ngspice in its default mode
+(``unset ngbehavior`` after the kit's setting). Where both modes converge they
+give the same figures (gouldr_dac6 at tt: INL 3.96669e-3 LSB in the default
+mode and 3.96671e-3 LSB in the kit's mode with gmin steps at every point).
+
+The rout bench measures Rout at each code as the rise of ``out`` for a 10 uA
+test current into ``out``, from two such sweeps, in place of a ``tf`` at each
+code. At code 0 at tt the two methods agree within 3 ppm (1000.336 Ohm against
+1000.339 Ohm).
+
+The figures take code 0 from the eleventh point, where ``vref`` has reached
+VREF, so the definitions of INL, DNL, zero error and full-scale error are
+unchanged. Each bench voids its run when a sweep stops short, when ``out``
+lies more than one LSB outside the rails at any code, or when the current
+drawn from ``vref`` leaves 0 to 2 mA at any code (about 1 mA at mid-scale),
+because a false root of two stripes past the pole can keep ``out`` inside the
+rails. A voided run gives no figure, and its row is reported as not measured.

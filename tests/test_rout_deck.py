@@ -73,3 +73,15 @@ def test_output_outside_the_rails_fails(tmp_path):
         run_rout("dac8", "dac8_planted.spice", tmp_path, planted_code_a=200, planted_lsb_a=300)
     assert "rout: the output leaves the rails" in str(error.value)
     assert read_figures(error.value.stdout) == {}
+
+
+def test_vref_current_inside_the_window_passes(tmp_path):
+    least, greatest, _ = run_rout("dac8", "dac8_vref_inside.spice", tmp_path)
+    assert (least, greatest) == (pytest.approx(1000, rel=1e-6), pytest.approx(1000, rel=1e-6))
+
+
+def test_vref_current_outside_the_window_fails(tmp_path):
+    with pytest.raises(DeckError) as error:
+        run_rout("dac8", "dac8_vref_outside.spice", tmp_path)
+    assert "rout: the current from vref leaves 0 to 2 mA" in str(error.value)
+    assert "rout_min_ohm" not in str(error.value)

@@ -90,6 +90,17 @@ def test_switch_widths_by_hand(given):
     assert unit.design.nmos.width_um >= 3000.0 / (0.01 * two_r_ss)
 
 
+def test_a_network_below_1_kohm_takes_wider_switches(given):
+    # 2R of 950 Ohm x 16 is 5 % below 16 kOhm, so each width grows by about 5 %
+    hand = sizing.Inputs(given.facts, HAND_FIGURES, given.corners)
+    full = sizing.size(hand, 2.85)
+    trimmed = sizing.size(hand, 2.85, r0_ohm=950.0)
+    for device in ("nmos", "pmos"):
+        ratio = getattr(trimmed.design, device).width_um / getattr(full.design, device).width_um
+        assert ratio == pytest.approx(1000 / 950, rel=0.01)
+        assert trimmed.share("ss", device) <= 0.01
+
+
 @pytest.mark.parametrize("worst", ["tt", "ff"])
 def test_worst_width_picks_the_worst_corner_in_either_order(worst):
     figures = {"tt": {"nmos": 2000.0}, "ff": {"nmos": 2000.0}}

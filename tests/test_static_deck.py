@@ -187,3 +187,16 @@ def test_missing_kit_fails(pdk_root, monkeypatch, tmp_path):
     with pytest.raises(DeckError):
         run_static("dac8", "dac8_ideal.spice", tmp_path)
     assert not (tmp_path / "deck.sp").exists()
+
+
+def test_vref_current_inside_the_window_passes(tmp_path):
+    result = run_static("dac8", "dac8_vref_inside.spice", tmp_path)
+    assert result["inl_lsb"] == pytest.approx(0, abs=1e-3)
+    assert result["dnl_pass"] == 1
+
+
+def test_vref_current_outside_the_window_fails(tmp_path):
+    with pytest.raises(DeckError) as error:
+        run_static("dac8", "dac8_vref_outside.spice", tmp_path)
+    assert "static: the current from vref leaves 0 to 2 mA" in str(error.value)
+    assert "inl_lsb" not in str(error.value)

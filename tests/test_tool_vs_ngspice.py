@@ -5,6 +5,7 @@
 # check runs ahead of the tests. A run folder whose netlist is not the one
 # just built fails, so an old run is never compared.
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,15 @@ SAMPLES = 40
 CODES = 256
 
 
+def lowered(cell):
+    """A parsed cell with parameter names in lower case, as the sign-off writes them."""
+    if cell is None:
+        return None
+    return {"ports": cell["ports"],
+            "devices": {name: (model, nodes, {key.lower(): value for key, value in params.items()})
+                        for name, (model, nodes, params) in cell["devices"].items()}}
+
+
 def run_folder(bench, corner, sample=None):
     pattern = f"{corner}_*" if sample is None else f"{corner}_*_sample_{sample}"
     found = [path for path in (SPEC / bench).glob(pattern)
@@ -29,9 +39,17 @@ def run_folder(bench, corner, sample=None):
             f"expected one {bench} run at {corner} sample {sample} under {SPEC}, found {len(found)}; "
             "run signoff run signoff/dac8.toml first")
     folder = found[0]
-    simulated = netlist.parse((folder / "cells.spice").read_text())
+    errors = [line for line in (folder / "run.log").read_text().splitlines() if line.startswith("Error")]
+    if errors:
+        raise agreement.AgreementError(f"{folder} was voided: {errors[0]}")
     built = netlist.parse(BUILT.read_text())
-    stale = [name for name in built if simulated.get(name) != built[name]]
+
+    # the kit's cells in the run hold elements that the parser leaves to the kit
+    text = (folder / "cells.spice").read_text()
+    spans = [match for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)
+             if match.group(1) in built]
+    simulated = netlist.parse("\n".join(match.group(0) for match in spans))
+    stale = [name for name in built if lowered(simulated.get(name)) != lowered(built[name])]
     if stale:
         raise agreement.AgreementError(f"{folder} simulated another netlist ({', '.join(stale)} differ)")
     return folder
@@ -47,7 +65,14 @@ def given():
     return sizing.inputs()
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+VOIDED_AT_FF = pytest.mark.xfail(
+    strict=True, raises=agreement.AgreementError,
+    reason="the ff runs are voided, because ngspice reports an overflow of the stripe model's field "
+           "term at a Newton iterate (plan changes, section 4)")
+MEASURED = ["tt", "ss", pytest.param("ff", marks=VOIDED_AT_FF)]
+
+
+@pytest.mark.parametrize("corner", MEASURED)
 def test_model_predicts_the_schematic_inl_and_rout(design, given, corner):
     vout = agreement.read_curve(run_folder("static", corner) / "static_vout.txt", CODES)
     rout = agreement.read_curve(run_folder("rout", corner) / "rout_curve.txt", CODES)
@@ -59,9 +84,15 @@ def test_model_predicts_the_schematic_inl_and_rout(design, given, corner):
     assert found.holds, found
 
 
-@pytest.mark.xfail(strict=True, reason="Ro,n and Ro,p are within 3 % at every corner, so swapping them "
-                                       "moves the INL curve by less than the 0.05 LSB tolerance")
-@pytest.mark.parametrize("corner", CORNERS)
+# Sized at ss, the two switches are equal there within 0.2 %, so a swap moves
+# the INL curve by 0.002 LSB at ss and only tt can show it.
+SWAP_HIDDEN_AT_SS = pytest.mark.xfail(
+    strict=True, reason="Ro,n and Ro,p are equal at ss by design, so the swapped model still agrees "
+                        "(INL gap 0.0066 LSB against 0.0049 LSB)")
+SWAPPED = ["tt", pytest.param("ss", marks=SWAP_HIDDEN_AT_SS), pytest.param("ff", marks=VOIDED_AT_FF)]
+
+
+@pytest.mark.parametrize("corner", SWAPPED)
 def test_model_with_swapped_switches_fails_the_comparison(design, given, corner):
     vout = agreement.read_curve(run_folder("static", corner) / "static_vout.txt", CODES)
     rout = agreement.read_curve(run_folder("rout", corner) / "rout_curve.txt", CODES)

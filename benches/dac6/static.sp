@@ -64,6 +64,17 @@ if not inside
   quit 1
 end
 
+* vref current
+* A false root of two stripes past the pole can keep out inside the rails
+* while tens of mA circulate, so a current from vref outside 0 to 2 mA
+* (about 1 mA at mid-scale) voids the run too.
+let iref = -bvref#branch
+let iref_codes = iref[10,73]
+if (vecmin(iref_codes) lt -1u) or (vecmax(iref_codes) gt 2m)
+  echo Error: static: the current from vref leaves 0 to 2 mA at some code
+  quit 1
+end
+
 * endpoint lsb
 let lsb = (vout[63] - vout[0]) / 63
 if not (lsb gt 0)

@@ -75,6 +75,17 @@ if low or high
   quit 1
 end
 
+* vref current
+* A false root of two stripes past the pole can keep out inside the rails
+* while tens of mA circulate, so a current from vref outside 0 to 2 mA
+* (about 1 mA at mid-scale) voids the run too.
+let iref = -bvref#branch
+let iref_codes = iref[10,265]
+if (vecmin(iref_codes) lt -1u) or (vecmax(iref_codes) gt 2m)
+  echo Error: rout: the current from vref leaves 0 to 2 mA at some code
+  quit 1
+end
+
 * figures
 let rout_ohm = (moved - dc1.base) / 10u
 if not (vecmin(rout_ohm) gt 0)

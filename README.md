@@ -1,6 +1,6 @@
 # gouldr
 
-gouldr sizes, generates and signs off segmented R-2R digital-to-analog converters with inverter switches on the SKY130 3.3 V devices. The product is `gouldr_dac8`, an 8-bit 4+4 trim and bias DAC with a 1 kΩ output, built to sit beside noisy 1.8 V logic. A 6-bit 2+4 variant, `gouldr_dac6`, is sized and simulated only. Today the flow builds the source unit `gouldr_unit` (one inverter switch and its two 2R stripes) from the sizing through a Magic layout to sign-off. Every part of `gouldr_dac8` that is not built or not met yet stands in `signoff/pending`.
+gouldr sizes, generates and signs off segmented R-2R digital-to-analog converters with inverter switches on the SKY130 3.3 V devices. The product is `gouldr_dac8`, an 8-bit 4+4 trim and bias DAC with a 1 kΩ output, built to sit beside noisy 1.8 V logic. A 6-bit 2+4 variant, `gouldr_dac6`, is sized and simulated only. Today the flow sizes both blocks from the PDK (the switches from its own ngspice characterisation at every corner, the stripe from a yield search), writes their schematics (network, level shifters and a `sky130_fd_sc_hd` thermometer decoder), and measures the static and Rout rows of both on the schematic in `signoff run`. The source unit `gouldr_unit` (one inverter switch and its two 2R stripes) is also laid out in Magic and signed off after extraction. Every part of `gouldr_dac8` and `gouldr_dac6` that is not built or not met yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -8,16 +8,16 @@ These two commands do all set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | Sizes the source unit from the PDK, writes its netlist and draws its layout into `build/` |
-| `make check` | Builds as `make` does, runs every test, runs the sign-off and prints the open items |
+| `make` | Sizes the blocks from the PDK, writes the netlists of `gouldr_unit`, `gouldr_dac8` and `gouldr_dac6` and draws the unit's layout into `build/` |
+| `make check` | Builds as `make` does, runs the sign-off of both blocks, then every test, and prints the open items |
 
-`make size` prints the unit's sizing and `make mismatch` the stripe mismatch study.
+`make size` prints the switch characterisation, the stripe search with each candidate's settling and yields, the choice and the budget table, and `make mismatch` the stripe mismatch study. The tests that compare the network model with the schematic read the runs that `signoff run signoff/dac8.toml` leaves in `build/signoff/dac8`, so `make check` runs the sign-off first.
 
 ## What the flow needs
 
 | Tool | Use |
 |---|---|
-| `signoff` | The project's sign-off. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list |
+| `signoff` | The project's sign-off, run on `signoff/dac8.toml` and `signoff/dac6.toml`. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list |
 | Magic, netgen, KLayout | Layout, extraction, DRC and LVS, through `signoff` |
 | ngspice | Benches and the tests that simulate |
 | SKY130 in `PDK_ROOT` | Device models, Magic device generators and the resistor facts that sizing reads at run time |
@@ -25,4 +25,4 @@ These two commands do all set-up on a fresh machine.
 
 ## Netlist path
 
-The netlists come from one generator. Under `make` it runs in the venv `.venv-hdl21` through Hdl21 and `sky130-hdl21` 7.0, and `build/netlist/path.txt` says `hdl21`. The build stops with a clear message when that venv's interpreter is Python 3.13 or later. `make PLAIN=1` writes the same devices as plain SPICE without Hdl21, and `path.txt` then says `plain`. A test holds the plain SPICE equal, device by device, to `tests/cases/gouldr_unit.hdl21.spice`, which the Hdl21 path wrote (`make reference`).
+The netlists come from one generator. Under `make` it runs in the venv `.venv-hdl21` through Hdl21 and `sky130-hdl21` 7.0, and `build/netlist/path.txt` says `hdl21`. The build stops with a clear message when that venv's interpreter is Python 3.13 or later. `make PLAIN=1` writes the same devices as plain SPICE without Hdl21, and `path.txt` then says `plain`. A test holds the plain SPICE of each cell equal, device by device, to `tests/cases/gouldr_unit.hdl21.spice`, `gouldr_dac8.hdl21.spice` and `gouldr_dac6.hdl21.spice`, which the Hdl21 path wrote (`make reference`). Each switch is written as one instance of one finger with `m` set to its finger count.
