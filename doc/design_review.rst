@@ -88,7 +88,7 @@ it names is built (each such part stands in the pending list).
      - The b7 fault patch could crash ngspice with 0.34 um fingers, and a
        crash is no catch.
      - low
-     - The patch draws one finger of a tenth of the width (1.70 um with the
+     - The patch draws one finger of a tenth of the width (1.705 um with the
        switch of case 19), a test checks the model bin, and the Ro floor was
        dropped.
      - ``tests/test_layout.py`` (one 1.35 um finger draws),
@@ -295,8 +295,10 @@ a numpy nodal model of the network. The figures below come from those runs.
      - medium
      - None to the sizing, because the fault's margin never constrains it.
        The row fails when any corner misses, and ss leaves 0.29 LSB.
-     - faults check of ``signoff run``
-     - open until the faults check runs on the block
+     - faults check of ``signoff run`` (on the schematic the faulted copy
+       gives 0.60 LSB at tt and 0.77 LSB at ss, but the row fails without
+       the fault until the layout exists, so the check cannot judge it yet)
+     - open until the layout
    * - 22
      - A network sized below 1 kOhm for the trim needs wider switches than a
        16 kOhm path gives.

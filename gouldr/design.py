@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+from .model import Network
+
 GRID_UM = 0.005
 
 # widths that the PDK models and draws for res_xhigh_po
@@ -66,12 +68,16 @@ class BlockDesign:
     shifter: Shifter
 
     @property
+    def network(self):
+        return Network(self.nb, self.nu)
+
+    @property
     def bits(self):
-        return self.nb + self.nu
+        return self.network.bits
 
     @property
     def unary(self):
-        return 2 ** self.nu - 1
+        return self.network.unary
 
     @property
     def unit(self):
