@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, model, sizing
+from .kit import NUMBER
 
 INL_TOLERANCE_LSB  = 0.05
 ROUT_TOLERANCE     = 0.02
@@ -17,7 +18,6 @@ SPREAD_TOLERANCE   = 0.20
 MODEL_SAMPLES      = 2000
 MODEL_SEED         = 7
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class AgreementError(RuntimeError):

@@ -15,6 +15,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kit import NUMBER
+
 ROOT   = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "dac8.limits.toml"
 CACHE  = ROOT / "build" / "characterise"
@@ -28,8 +30,6 @@ DRAIN_V    = 0.01
 CORNERS    = ("tt", "ss", "ff")
 DEVICES    = ("nmos", "pmos")
 TIMEOUT_S  = 300
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class CharacteriseError(RuntimeError):

@@ -532,7 +532,8 @@ def _stripe_cap_terms(folder, cap):
     farad_per_um2 = float(match.group(1)) * 1e-12
 
     path = folder / CAP_FILES[cap]
-    scale = _brace_param_prefix(path, _read(path), "sw_fox_poly_cap")
+    # The corner files add a Monte Carlo term after the braces, which is zero here.
+    scale = _brace_param(path, _read(path), "sw_fox_poly_cap", {"corner_factor": 1.0})
 
     path = folder / MODEL_FILE
     lines = _device_block(path, _read(path))
@@ -546,17 +547,6 @@ def _stripe_cap_terms(folder, cap):
     if len(ends) != 2 or len(offsets) != 1:
         raise KitError(f"{path}: {DEVICE} does not carry one capacitance at each end")
     return farad_per_um2 * scale, offsets.pop()
-
-
-def _brace_param_prefix(path, text, name):
-    # The corner files add a Monte Carlo term after the braces, which is zero here.
-    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([^{{}}]*)\}}", text, re.MULTILINE)
-    if not match:
-        raise KitError(f"{path}: no .param {name} with a braced value")
-    try:
-        return evaluate(match.group(1), {"corner_factor": 1.0})
-    except ValueError as error:
-        raise KitError(f"{path}: {name}: {error}") from None
 
 
 def stripe_farad(facts, width_um, length_um, cap="typical"):

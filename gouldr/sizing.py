@@ -27,7 +27,7 @@ NU             = 4
 RO_SHARE       = 0.01
 SWITCH_L_UM    = 0.5
 FINGERS        = 8
-FINGER_MIN_UM  = 0.42
+FINGER_MIN_UM  = layout.FINGER_MIN_UM
 
 # ============================================================================
 # Stripe search

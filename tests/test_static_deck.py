@@ -178,12 +178,12 @@ def test_output_outside_the_rails_fails(tmp_path):
     assert_voided(error, "static: the output leaves the rails")
 
 
-@pytest.mark.parametrize("pdk_root", [None, "/tmp/nokit"])
+@pytest.mark.parametrize("pdk_root", [None, "nokit"])
 def test_missing_kit_fails(pdk_root, monkeypatch, tmp_path):
     if pdk_root is None:
         monkeypatch.delenv("PDK_ROOT", raising=False)
     else:
-        monkeypatch.setenv("PDK_ROOT", pdk_root)
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / pdk_root))
     with pytest.raises(DeckError):
         run_static("dac8", "dac8_ideal.spice", tmp_path)
     assert not (tmp_path / "deck.sp").exists()
