@@ -16,7 +16,7 @@ NETLIST_RUN  := $(HDL21_VENV)/bin/python -m gouldr netlist
 NETLIST_DEPS := $(HDL21_VENV)/.ready
 endif
 
-.PHONY: all size mismatch netlist layout reference test signoff check clean
+.PHONY: all size mismatch netlist layout reference benches test signoff check clean
 
 # ============================================================================
 # Build
@@ -35,6 +35,9 @@ netlist: $(VENV)/.ready $(NETLIST_DEPS)
 
 layout: $(VENV)/.ready
 	$(VENV)/bin/python -m gouldr layout
+
+benches: $(VENV)/.ready
+	$(VENV)/bin/python -m gouldr benches
 
 reference: $(HDL21_VENV)/.ready
 	$(HDL21_VENV)/bin/python -m gouldr reference

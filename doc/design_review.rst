@@ -394,3 +394,272 @@ past ``vref`` at full scale by at most 5.5 mV at ss, the resolution of the
 difference of two sweeps (warm against cold ``out`` within 3.1 uV at tt),
 and the state of each level shifter after the ramp (``out`` at code 0 equal
 to the cold operating point at all three corners).
+
+6 Review of the series output trim
+==================================
+
+The series output trim (plan changes, section 5) was reviewed before it was
+built by a reader who had no part in it and got only the plan, the style
+rules and the change as first written. That text proposed Rf of 450 Ohm,
+branch stripes of 800, 400 and 200 Ohm and unit gates of 8 um and 24 um. The
+reader worked the cases in ngspice with the kit models (unit gate sweeps, the
+full schematic network at 256 codes with the trim, transient steps, an AC
+capacitance run and a lumped strap model) and in numpy (the rule over
+intermediate resistor corners, 4,000 mismatch samples of INL).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 30
+     - The smaller network draws a peak of 1.44, 1.14 and 1.85 mA from
+       ``vref`` at tt, ss and ff (code 133), not VREF / (4 Rout), because
+       the termination and ladder add to it. The strap term grows by 1.37
+       times at ff, to about 0.10 LSB for a 5 um strap.
+     - medium
+     - The tool takes the peak current from its network model at each
+       corner (1.48, 1.17 and 1.90 mA) for the strap estimate, which now
+       reads 0.177 LSB for 5 um of metal 1. The straps are sized from that
+       current with the layout. The benches' current window is 0 to 3 mA.
+     - ``make size`` (strap row), ``tests/test_static_deck.py`` and
+       ``tests/test_rout_deck.py`` (2.87 mA passes, 3.14 mA voids)
+     - open until the layout
+   * - 31
+     - Shorter stripes raise the stripe sigma from 0.41 % to 0.48 %, and the
+       INL yield with a 0.07 LSB strap term and 0.10 LSB of gradient falls
+       to 99.38 %.
+     - medium
+     - The stripe search ran again for the new R and kept 5.73 um 1 x 1
+       (INL yield 99.70 % with the systematic curve and the gradient term).
+       Its yield holds only if the straps meet their 0.05 LSB budget, which
+       the layout must show.
+     - ``make size``, the 40-sample schematic runs, the extracted runs
+     - open until the layout
+   * - 32
+     - A 200 Ohm stripe at 5.73 um needs 0.476 um, below the 0.50 um minimum
+       length of the kit's generator, and a narrower network stripe would
+       also make the 400 Ohm one undrawable.
+     - medium
+     - The trim uses one stripe of 3400 Ohm (5.73 x 9.555 um) in parallel
+       copies, 8 for Rf and 4 x 2^k for branch k, at 5.73 um whatever the
+       network's width. Stripes of at least 8 um also keep the stripe
+       model's false roots out of the trim (plan changes, section 5).
+     - ``tests/test_block.py`` (branch stripe counts), ``tests/test_trim.py``
+     - closed
+   * - 33
+     - Setting 2 alone misses both Rout rows at ss and ff, and floating trim
+       inputs give any setting from 724 to 1359 Ohm and can draw current.
+     - low
+     - The default setting is described as the sizing point only. The trim
+       inputs are static and must be driven, which the datasheet states,
+       and the benches drive them through ``sky130_fd_sc_hd__buf_1`` like
+       the data bits.
+     - benches (``buffers()`` of the bench generator), datasheet
+     - open until the datasheet
+   * - 34
+     - The gates add 0.455 pF at ss (all branches on), about half of it on
+       ``out``, so ``out`` no longer stays under 0.25 pF.
+     - low
+     - The tool puts the gate capacitance of its own AC runs on ``out`` and
+       the trim stripes on ``core`` in its settling estimate (15.75 ns at
+       ss), and the settling row replaces the 0.25 pF limit.
+     - ``make size``, step bench at ss, ``tests/test_tool_vs_ngspice.py``
+       (settling estimate against the step bench)
+     - closed
+   * - 35
+     - The change claimed that each gate sits in series with a stripe
+       several times its resistance, but the unit gate peaks at 901 Ohm at
+       ss against a 920 Ohm branch stripe, and the gate peak lies near codes
+       151 to 168, not at mid-scale.
+     - low
+     - The text now gives the reduction factor of the parallel branches
+       instead, and states that the rule measures mid-scale while the rout
+       bench holds every code.
+     - rout bench at every code
+     - closed
+
+The reader also found these parts sound: Rout at the setting the rule picks
+in the reader's full network (976 to 1003 Ohm at tt with setting 2, 976 to
+1013 Ohm at ss with setting 7, 1002 to 1005 Ohm at ff with setting 0), the
+rule over resistor scales from 0.80 to 1.20 at each device corner (it never
+picks a setting that misses at another code, with at least 35 Ohm to spare),
+the tie rule, settling of 15.9 ns at ss and 13.9 ns at ff with the trim
+(17.5 ns and 15.4 ns with 0.25 pF more on ``out``), zero and full-scale
+errors within 0.002 LSB at all three corners with the gates' leakage at
+100 C, the trim stripe mismatch (about 3 Ohm sigma on Rout), the gate
+resistance of the case, and the level shifter count and power-up (both gates
+of a branch follow one latch, and Rf keeps ``out`` tied to ``core``). The
+reader did not check the rejection of ``vlogic`` through the three new level
+shifters.
+
+7 Review of the sweep order and solver settings
+===============================================
+
+The sweep order and solver settings of the benches (plan changes, section
+4.3) were reviewed after they were first run, by a reader who had no part in
+them and got only the plan, the style rules and section 4 of the plan
+changes. The reader worked the cases in ngspice 45 with ideal elements and
+the kit's switches, in Python and by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 36
+     - ``>`` and ``<`` on a ``let`` line are read as file redirections, and a
+       guard written as ``let flag = ...`` then ``if flag`` passes with only
+       a warning when its condition cannot be evaluated (a misspelled
+       vector). The reader's 20 ``if`` forms with an indexed vector beside
+       ``or`` all read correctly. The case that fails is an ``if`` line that
+       holds ``v()``, where ``(low lt -lsb)`` is read as ``lowlt``.
+     - high
+     - Every guard reads its condition into a flag that starts at 0 and
+       voids the run unless the flag is 1, and comparisons use ``gt``,
+       ``lt``, ``ge`` and ``le`` only.
+     - ``tests/test_deck_guards.py`` (the ``v()`` case, and a condition
+       that holds, fails or cannot be evaluated)
+     - closed
+   * - 37
+     - An LSB Gray order that restarts at each MSB value flips two shifters
+       at 15 of 255 steps (120 to 128 among them), and reordering by index
+       can double the last point, because ngspice clamps an index past the
+       end of a vector.
+     - medium
+     - The order runs backward on odd MSB values, which the text now
+       states, and the trim sweep is mapped back to its settings before the
+       rule. The decks check each sweep's length before they index it.
+     - ``tests/test_bench_decks.py`` (one shifter per step, both variants,
+       and a permutation of the codes)
+     - closed
+   * - 38
+     - With a shunt on every node, a bench net left unconnected by a
+       misspelling sits at 0 V without a warning, so an input could be
+       stuck quietly.
+     - medium
+     - Every net of every generated deck must meet at least two elements or
+       expressions.
+     - ``tests/test_bench_decks.py`` (every deck, and a misspelled net that
+       is found)
+     - closed
+   * - 39
+     - In the kit's compatibility mode every point of a sweep is a cold
+       start, so ``.nodeset all=0`` acts at every point and picks the root
+       nearest 0 V.
+     - low
+     - The decks need ngspice's default mode, which the sign-off
+       configurations set, and the stand-in tests now run in it too.
+     - ``tests/decks.py``, sign-off configurations
+     - closed
+   * - 40
+     - With the 10 uA test current on, the first point of a sweep is not at
+       rest: ``out`` sits at 0.58 V and the PMOS drain junctions conduct into
+       ``vref``. It converged in the reader's case.
+     - low
+     - None yet. Every sweep with the test current on starts from the
+       nodeset at 0 V, and every such run of the sign-off converged with
+       its guards passing.
+     - rout bench and trim selection at every corner and sample
+     - open
+   * - 41
+     - Each node may lie reltol |v| + vntol from its root, so Rout from two
+       sweeps can be off by up to 7.4 Ohm at ff with reltol 1e-5.
+     - low
+     - The rout bench takes reltol 1e-6 (bound 0.9 Ohm).
+     - rout bench
+     - closed
+
+The reader also found these parts sound: the 1 TOhm shunt (1.5e-5 LSB by
+hand, 2.6e-6 LSB in the reader's network), ``.nodeset all=0`` leaving a
+converged point unbiased in the default mode (1.656529 V at code 128 with and
+without it), the INL resolution at reltol 1e-5 (0.0026 LSB at 3.6 V), the
+sign of the ``vref`` current, and the Gray order of the trim settings.
+
+8 Review of the transient staircase at ff
+=========================================
+
+The transient staircase above a VREF of 3.4 V (plan changes, section 4.4) was
+reviewed after it was first run, by a reader who had no part in it and got
+only the plan, the style rules and section 4 of the plan changes. The reader
+ran a stand-in network of ideal resistors with the kit's switches at ff
+(2.6 pF on ``out``, the plan's Gray order, each code held twice) against an
+operating point at each code, read the limiting code of ngspice, and worked
+the rest by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 42
+     - The step and supply benches still solve an operating point at VREF
+       3.6 V (the ac analysis at code 128, and the transient's start), which
+       can land on a false root at ff.
+     - medium
+     - The step transient starts with ``vref`` at 0 V and voids unless
+       ``out`` and the ``vref`` current start at rest, and the supply bench
+       voids unless the operating point of its ac analysis lies within
+       2 LSB of mid-scale with the ``vref`` current inside 0 to 3 mA.
+     - ``tests/test_step_deck.py``, ``tests/test_supply_deck.py`` (a cold
+       root stand-in), step and supply benches at ff
+     - closed
+   * - 43
+     - The transient path was compared with the dc sweeps at tt only, where
+       no device reaches the 3.5 V limiting regime, so the ff figures have
+       no reference.
+     - low
+     - None yet. A forced transient at ff models with VREF 3.49 V, where the
+       dc sweep runs clean, would give one.
+     - not run
+     - open
+   * - 44
+     - The limiting rule was misstated (a 4 V step rather than a clamp at
+       4 V, on each device's own voltage), and a switch point at 3.5 V
+       leaves no margin over the one clean dc run at 3.49 V.
+     - low
+     - Text corrected. The benches switch above 3.4 V, between the tt and ff
+       corners.
+     - ``tests/test_transient_path.py`` (stand-ins at 3.6 V take the
+       transient path)
+     - closed
+   * - 45
+     - The transient's own reltol was not stated.
+     - low
+     - It is 1e-3, stated in section 4.4, which read the same as 1e-5 in the
+       reader's stand-in (Rout within 0.0255 and 0.0256 Ohm of the operating
+       points) with 60 % of the time points.
+     - ``tests/test_transient_path.py``
+     - closed
+   * - 46
+     - The ff transients add about 820 s of CPU to CI (static and rout of
+       both variants and the b7 fault row), about 7 minutes on 2 cores.
+     - low
+     - The CI run's time is measured and given in the closing note of the
+       issue that added them.
+     - CI run on this machine
+     - closed
+
+The reader also found these parts sound: settling within each 40 ns hold
+(13.4 time constants after the output starts to move, 1.8e-5 LSB at worst
+in the reader's stand-in and INL of 2.58840e-2 against 2.58849e-2 LSB from
+operating points), the Rout reads (within 0.026 Ohm of operating points at
+every code), stiff nodes and the 1 ns step cap (no ringing, 1.5e-5 LSB with
+trap), the switch between methods (no pass or fail changed), and the start
+from rest with ``vlogic`` on and ``vref`` ramping, which follows the
+datasheet's power-up order.

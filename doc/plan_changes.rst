@@ -172,6 +172,15 @@ narrower switch, and the margin by which the fault is caught is reported
 rather than designed for. The switch gate load grows by
 about 20 %, and the vref driver of each level shifter is sized for it.
 
+With the trimmed network of section 5 (2R of 11.4 kOhm) the switches grow
+to 8 x 2.96 um and 12 x 6.015 um. A switch takes at least eight fingers and
+as many more as keep each finger at 6.5 um or less, because the extracted
+unit read the PMOS 36 % above its schematic resistance with 8 fingers of
+8.91 um (``np_ratio`` 1.31 at ff, over 1.25), against 7 % with the 6.415 um
+fingers of the untrimmed design. Each contact column of the extraction adds
+a resistance that grows with the finger (gouldr:study:contact_extraction).
+With 6.015 um fingers the extracted ``np_ratio`` is 0.85 to 0.90.
+
 4 Warm sweeps in the static and rout benches
 ============================================
 
@@ -223,3 +232,213 @@ lies more than one LSB outside the rails at any code, or when the current
 drawn from ``vref`` leaves 0 to 2 mA at any code (about 1 mA at mid-scale),
 because a false root of two stripes past the pole can keep ``out`` inside the
 rails. A voided run gives no figure, and its row is reported as not measured.
+
+4.3 Sweep order and solver settings
+-----------------------------------
+
+With the trim in place, the warm sweeps of section 4.2 still left the branch
+in 14 to 16 of the 40 mismatch samples at tt and in the nominal tt run, at
+three kinds of point. The benches were changed as follows, and each change
+was run on the failing cases (gouldr_dac8 at tt, at ss and in samples 1, 3,
+10, 16, 22, 24 and 39, which all then converged).
+
+* The first point of each sweep, where ``vref`` is 0 V and every switch is
+  off, starts every node at 0 V (``.nodeset all=0``). From the solution of the
+  sweep before, or from the device models' own starting values, the Newton
+  run kept ``out`` at 5.4 V at tt, or found a root with current circulating
+  through stripes past their pole at ss.
+* The code sweeps take the MSB value in order and the LSBs in a Gray order
+  that runs forward for even MSB values and backward for odd ones, and the
+  trim selection takes the settings in Gray order, so that one level shifter
+  flips at each step (a test holds this for both variants). A step that flips several
+  shifters at once (code 127 to 128, trim setting 3 to 4) sent Newton runs to
+  roots with ``out`` near -1 V. The decks put the results back in code order
+  and map each point of the trim sweep to its setting before the rule picks.
+* A 1 TOhm shunt on every node (``rshunt``) keeps Newton iterates from
+  overflowing the stripe model's field term in samples 1, 10 and 22. It
+  moves ``out`` by under 1e-4 LSB. A shunt of 1 GOhm also worked but moved
+  the full-scale error by 0.015 LSB, so it was not kept.
+* ``reltol`` is 1e-5, and 1e-6 in the rout bench. Each node may lie
+  reltol |v| + vntol from its root, and Rout is the difference of two sweeps
+  10 mV apart. At the default of 1e-3 codes where many switches flip read up
+  to 135 Ohm off (865 Ohm at code 224 at tt against 968.6 Ohm at 1e-5 and
+  1e-6), and 1e-5 still allows 7 Ohm at ff.
+* Every guard reads its condition into a flag that starts at 0 and voids the
+  run unless the flag is 1, and every comparison is written with ``gt``,
+  ``lt``, ``ge`` and ``le``. ngspice drops the spaces inside the brackets of
+  an ``if`` line that holds ``v()`` (``(low lt -lsb)`` becomes ``lowlt``) and
+  reads the condition as false with only a warning, which had disabled the
+  rails guard of the rout bench, an ``if`` on a vector that cannot be
+  evaluated is false as well, and ``>`` or ``<`` on a ``let`` line is read
+  as a file redirection.
+* The decks need ngspice's default mode, which the sign-off configurations
+  set, because in the kit's compatibility mode every point of a sweep is a
+  cold start and ``.nodeset`` acts at every point. The stand-in tests run in
+  the same mode.
+
+4.4 Transient staircase at VREF of 3.5 V and above
+---------------------------------------------------
+
+At ff every dc run of the static and rout benches was voided, before and
+after the changes of section 4.3. While a MOS device holds less than 3.5 V at
+the last iterate, ngspice clamps a rising drain voltage at its next iterate
+to 4 V, and from 3.5 V up to three times the old voltage plus 2 V. At VREF
+3.6 V the off devices hold 3.6 V, so the iterates drive the 5 V devices to
+tens of volts and some stripe past its pole. With ``vref`` held at 3.49 V the
+same code sweep ran clean, and at 3.52 V it fell back on gmin stepping at
+60 codes. The switch point is set between the tt and ff corners, because
+one clean run at 3.49 V leaves no margin.
+
+When the corner's VREF is above 3.4 V, the static and rout benches, and the
+trim selection of the step and supply benches, therefore run a transient
+staircase instead of the dc sweeps. Every node starts at 0 V, ``vref`` rises
+over 200 ns, each trim setting and each code is held for 40 ns with 1 ns
+edges and in the same order as the sweeps, the time step is at most 1 ns,
+and each point is read 2 ns before the next edge. The rout bench holds each
+code twice, with the test current on in the second hold. The transient takes
+a reltol of 1e-3, which gave the same reads as 1e-5 in about 60 % of the time
+points, because every read comes after tens of steps from a settled point.
+The guards, the rule and the printed figures are those of the dc path.
+
+With the transient path forced at tt, gouldr_dac8 gave INL 3.27705e-2 LSB
+against 3.27723e-2 LSB from the dc path, every code within 7.7e-5 LSB of a dc
+sweep at a reltol of 1e-7, and Rout within 0.102 Ohm of that sweep at every
+code (the same setting, 1000.52 Ohm against 1000.50 Ohm at mid-scale). At ff
+it gave INL 4.31e-2 LSB and Rout 964.7 to 966.4 Ohm without an error, in
+213 s and 353 s on one thread, against about 25 s and 35 s for the dc runs
+at tt.
+
+
+5 Series output trim
+====================
+
+5.1 Case
+--------
+
+The untrimmed network gives Rout of 999.0 to 1000.3 Ohm at tt, 1149.8 to
+1151.5 Ohm at ss and 848.1 to 849.4 Ohm at ff (schematic sign-off runs of
+issue 6, the ff run printed but voided), so rout_max misses at ss and
+rout_min at ff. Section 2 of this document leaves a series trim at ``out`` as
+the only trim.
+
+A switch that shorts a series segment at ``out`` carries the full swing. A
+transmission gate of 10 um NMOS and 10 um PMOS (``g5v0d10v5``, L 0.5 um,
+gates at the rails) has 296 Ohm at 0 V and 1969 Ohm at 1.95 V at ss, so its
+resistance moves by a factor of 6.6 over the codes. A bypass switch small
+enough against a trim step of some tens of ohms would be several hundred um
+wide, with more capacitance on ``out`` than the settling row allows.
+
+5.2 Change
+----------
+
+The network drives an inner node ``core``, and the trim joins ``core`` to
+``out``. It is a fixed resistor Rf in parallel with three switched branches.
+Branch k (k = 0, 1, 2) is a resistor of Rb / 2^k in series with a
+transmission gate of 2^k unit gates, which conducts when trim input
+``trimk`` is high. For a setting s with bits s_k,
+
+    Rtrim(s) = 1 / (1 / Rf + sum over k of s_k / (Rb / 2^k + Ron_k(Vout)))
+
+Because the branches sit in parallel with Rf, a change of a gate's
+resistance reaches Rtrim reduced by the factor
+(Rtrim / (Rb / 2^k + Ron_k))^2, which is 0.1 to 0.3 for the design below.
+Every trim resistor is built from one trim stripe of ``res_xhigh_po`` at
+5.73 um (the widest, where the heads are the smallest share), in parallel
+copies: Rf is ``fixed`` stripes and branch k is ``multiple`` x 2^k stripes.
+The trim therefore follows the network over the resistor corners to within
+the heads, which move less than the body.
+
+Each trim stripe is at least 8 um long. The body resistance of the kit's
+stripe model turns negative at a voltage that grows with the stripe's length
+(19 V across a 2.3 um stripe, 66 V across 9.5 um, 105 V across the
+network's 16 um stripes). With 2.3 um stripes, 14 of 40 mismatch samples at
+tt and the rout run at tt landed on false roots in the trim loop (``core`` at
+-8.6 V and a branch node at +9.0 V, ``out`` at -1.1 V), and all of them
+converged once the same resistances were drawn from 9.6 um stripes.
+
+The network is sized for the product case of section 3 of the plan. At tt and
+mid-scale the default setting gives Rtrim,default, and the network takes
+R0 - Rtrim,default, so R = 2^(Nu-1) (R0 - Rtrim,default) and the equations of
+section 3 of the plan hold for it. Rout at tt with the default setting is
+1 kOhm. The default setting is the point at which the network is sized, and
+it misses both Rout rows at ss and ff, so every part is trimmed. The
+switches stay at 1 % of the new 2R at the worst corner, and the stripe search
+of section 1 of this document runs again for the new R.
+
+The tool characterises each gate device of the kit at tt, ss and ff with a
+DC sweep over the output range (conductance per um, 50 mV steps) and an AC
+run at mid-rail (capacitance per um). It searches the trim stripe value
+(500 to 1600 Ohm), the number of stripes in Rf (1 to 4), the unit NMOS width
+(1 to 8 um), the PMOS to NMOS ratio (2 to 4) and the default setting. A
+design passes when, at the setting that the rule below picks, Rout lies
+within 50 Ohm of 1 kOhm at every corner and output voltage, and its gates
+add at most 0.25 pF at ss. Of the passing designs the tool keeps the one
+with the largest network, because a smaller network draws more current and
+has shorter stripes, and then the one with the least deviation. The
+following design is the tool's choice (``make size``).
+
+==========================  ===========================================
+Quantity                    Value
+==========================  ===========================================
+Trim stripe                 5.73 x 9.555 um, 3400 Ohm at tt
+Rf                          8 stripes in parallel, 425 Ohm
+Rb (branch 0, 1, 2)         4, 8 and 16 stripes, 850, 425 and 212.5 Ohm
+Unit gate                   NMOS 4 um, PMOS 2 x 8 um, L 0.5 um
+Total gate width            28 um NMOS, 112 um PMOS
+Default setting             2 (``trim1`` high)
+Network Rout at tt          712.4 Ohm (R 5.70 kOhm, 2R 11.4 kOhm)
+==========================  ===========================================
+
+The following ports are added after ``b7``, so the port order becomes
+``b0`` to ``b7``, ``trim0`` to ``trim2``, ``out``, ``vref``, ``vlogic``,
+``vss``.
+
+========  =========  ======  ===============================================
+Port      Direction  Domain  Description
+========  =========  ======  ===============================================
+trim0..2  input      vlogic  Output resistance setting, trim2 is the MSB
+========  =========  ======  ===============================================
+
+The trim inputs are static and must always be driven, because a floating
+input gives an unknown setting and can draw current in its level shifter.
+Each passes through a level shifter of the data bits. The shifter output,
+low when the input is high, drives the gate's PMOS, and one ``vref``
+inverter drives its NMOS, so both devices of a branch follow one latch.
+gouldr_dac8 then has 22 level shifters and gouldr_dac6 20. The trim inputs
+take no part in the decoder's equal depth.
+
+The setting is chosen by this rule, at test and in every bench run (each
+corner and each mismatch sample):
+
+1. For each setting s = 0 to 7, Rout is measured at mid-scale (code
+   2^(N-1)) as the rise of ``out`` for a 10 uA test current into ``out``.
+2. The setting whose Rout lies nearest 1000 Ohm is chosen. Of two settings at
+   the same distance the lower is chosen.
+
+The gates are at their highest resistance near codes 150 to 170, not at
+mid-scale, so the rule does not measure the worst code. The rout bench holds
+every code at the chosen setting. The benches print the setting and its
+mid-scale Rout, and every figure of the run is taken at that setting. The
+unloaded output carries no current through the trim, so zero_error and
+full_scale_error hold for any setting, and they are measured at the chosen
+one.
+
+The tool predicts the following from its network model and the gate runs.
+
+====================================  =======================================
+Figure                                Prediction (``make size``)
+====================================  =======================================
+Rout at tt, setting 2                 966 to 1004 Ohm over the codes
+Rout at ss, setting 7                 971 to 1033 Ohm over the codes
+Rout at ff, setting 0                 965 to 966 Ohm over the codes
+Peak current from vref                1.48, 1.17 and 1.90 mA at tt, ss, ff
+Settling at ss, with the trim         15.75 ns (Elmore estimate)
+====================================  =======================================
+
+The peak current replaces VREF / (4 Rout) in the strap estimate of the tool,
+because the termination and ladder paths add to it, and the straps are sized
+from it with the layout. The benches' window on the current from ``vref``
+becomes 0 to 3 mA. The settling estimate of the tool adds Rtrim in series
+and the gate capacitance on ``out`` and the trim stripes' capacitance on
+``core``. With the gates on ``out``, the plan's limit of 0.25 pF on ``out``
+gives way to the settling row itself.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, model, sizing
+from . import kit, model, sizing, trim
 from .kit import NUMBER
 
 INL_TOLERANCE_LSB  = 0.05
@@ -104,10 +104,14 @@ def spread_ratio(predicted_lsb, simulated_lsb):
 class Prediction:
     vout:     np.ndarray
     rout_ohm: np.ndarray
+    setting:  int
 
 
-def predict(design, corner_name, swap=False, given=None):
-    """Transfer function and Rout of a block at one corner, from the characterised switches."""
+def predict(design, corner_name, swap=False, given=None, setting=None):
+    """Transfer function and Rout of a block at one corner, from the characterised switches.
+
+    Rout holds the trim at the given setting, or at the one the rule picks.
+    """
     given = given or sizing.inputs()
     corner = given.corners[corner_name]
     unit = design.unit
@@ -122,8 +126,15 @@ def predict(design, corner_name, swap=False, given=None):
     link = model.Array(unit.stripe_width_um, design.link_length_um, unit.series, unit.parallel)
     solution = model.solve_kit(net, given.facts, half, link, ro_n, ro_p, corner.vref,
                                sizing.conditions(corner))
-    rout = model.output_resistance(net, solution.path_ohm, solution.link_ohm)
-    return Prediction(solution.vout, np.asarray(rout, dtype=float))
+    network_ohm = model.output_resistance(net, solution.path_ohm, solution.link_ohm)
+    curve = trim.gate_curves(given.corners)[corner_name]
+    stripe = design.trim
+    scale = trim.corner_scale(given.facts, stripe.stripe_width_um, stripe.stripe_length_um,
+                              given.corners)[corner_name]
+    if setting is None:
+        setting = trim.chosen_setting(stripe, curve, scale, network_ohm, solution.vout)
+    rout = trim.trimmed_rout(stripe, curve, scale, network_ohm, solution.vout, setting)
+    return Prediction(solution.vout, np.asarray(rout, dtype=float), setting)
 
 
 def predicted_spread(design, samples=MODEL_SAMPLES, seed=MODEL_SEED, given=None):

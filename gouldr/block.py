@@ -2,15 +2,22 @@
 # block.py : segmented DAC block, decoder and level shifter
 # ----------------------------------------------------------------------------
 
+from .design import Switch
 from .netlist import NFET, PFET, Cell, fingers, instance, standard_cells, stripes, unit_cell
 
 SHIFTER_NAME = "gouldr_shifter"
+TRIM_NAME = "gouldr_trim"
 LOGIC_CELL = "sky130_fd_sc_hd__{}"
 LOGIC_SUPPLY = {"VPWR": "vlogic", "VPB": "vlogic", "VGND": "vss", "VNB": "vss"}
 
 
+def trim_ports(design):
+    return tuple(f"trim{bit}" for bit in range(design.trim.bits))
+
+
 def block_ports(design):
-    return tuple(f"b{bit}" for bit in range(design.bits)) + ("out", "vref", "vlogic", "vss")
+    return (tuple(f"b{bit}" for bit in range(design.bits)) + trim_ports(design)
+            + ("out", "vref", "vlogic", "vss"))
 
 
 def path_names(design):
@@ -130,6 +137,34 @@ def shifter_cell(shifter, library):
 
 
 # ============================================================================
+# Output trim
+# ============================================================================
+
+def trim_cell(trim):
+    """Rf from core to out, and branch k switched in when gate gk is low."""
+    gates = tuple(f"g{bit}" for bit in range(trim.bits))
+    cell = Cell(TRIM_NAME, ("core", "out") + gates + ("vref", "vss"))
+    cell.devices += stripes("rf", trim.stripe_model, trim.stripe_length_um, "core", "out",
+                            parallel=trim.fixed)
+
+    for bit in range(trim.bits):
+        scale = 2 ** bit
+        nmos = Switch(trim.nmos.fingers * scale, trim.nmos.finger_um, trim.nmos.length_um)
+        pmos = Switch(trim.pmos.fingers * scale, trim.pmos.finger_um, trim.pmos.length_um)
+
+        # gate drive from the shifter, which is low when the input is high
+        cell.devices += fingers(f"min{bit}", NFET, trim.inverter_n, (f"h{bit}", f"g{bit}", "vss", "vss"))
+        cell.devices += fingers(f"mip{bit}", PFET, trim.inverter_p, (f"h{bit}", f"g{bit}", "vref", "vref"))
+
+        # branch stripes, then the transmission gate to out
+        cell.devices += stripes(f"rb{bit}", trim.stripe_model, trim.stripe_length_um, "core",
+                                f"m{bit}", parallel=trim.multiple * scale)
+        cell.devices += fingers(f"mtn{bit}", NFET, nmos, (f"m{bit}", f"h{bit}", "out", "vss"))
+        cell.devices += fingers(f"mtp{bit}", PFET, pmos, (f"m{bit}", f"g{bit}", "out", "vref"))
+    return cell
+
+
+# ============================================================================
 # Block
 # ============================================================================
 
@@ -152,8 +187,9 @@ def block_cells(design, standard=None):
     standard = standard_cells() if standard is None else standard
     units = unit_cells(design)
     shifter = shifter_cell(design.shifter, standard)
+    trim = trim_cell(design.trim)
     decoder = decoder_cell(f"{design.name}_decoder", design.nb, design.nu, standard)
-    library = {**standard, **{cell.name: cell.ports for cell in (*units, shifter, decoder)}}
+    library = {**standard, **{cell.name: cell.ports for cell in (*units, shifter, trim, decoder)}}
     top = Cell(design.name, block_ports(design))
 
     # decoder
@@ -167,9 +203,14 @@ def block_cells(design, standard=None):
                                     {"in": drive[path], "out": f"g{path}", "vref": "vref",
                                      "vlogic": "vlogic", "vss": "vss"}, library))
 
+    for port in trim_ports(design):
+        top.devices.append(instance(f"shift_{port}", SHIFTER_NAME,
+                                    {"in": port, "out": f"g{port}", "vref": "vref",
+                                     "vlogic": "vlogic", "vss": "vss"}, library))
+
     # source units, with the termination pair always on
     node = {**{f"b{bit}": f"n{bit}" for bit in range(design.nb)},
-            **{f"t{level}": "out" for level in range(1, design.unary + 1)},
+            **{f"t{level}": "core" for level in range(1, design.unary + 1)},
             "up": "term", "down": "term"}
     gate = {**{path: f"g{path}" for path in switched}, "up": "vss", "down": "vref"}
     for path, unit in zip(paths, design.units):
@@ -177,15 +218,20 @@ def block_cells(design, standard=None):
                                     {"in": gate[path], "out": node[path], "vref": "vref", "vss": "vss"},
                                     library))
 
-    # links from the termination node to out, r1 toward out
+    # links from the termination node to core, r1 toward core
     unit = design.unit
-    chain = ["term"] + [f"n{bit}" for bit in range(design.nb)] + ["out"]
+    chain = ["term"] + [f"n{bit}" for bit in range(design.nb)] + ["core"]
     for index in range(len(chain) - 1):
         top.devices += stripes(f"link{index}", unit.stripe_model, design.link_length_um,
                                chain[index], chain[index + 1], unit.series, unit.parallel)
+
+    # output trim
+    gates = {f"g{bit}": f"gtrim{bit}" for bit in range(design.trim.bits)}
+    top.devices.append(instance("trim", TRIM_NAME, {"core": "core", "out": "out", **gates,
+                                                    "vref": "vref", "vss": "vss"}, library))
 
     # array end dummies
     for index in range(2):
         top.devices += stripes(f"dummy{index}", unit.stripe_model, unit.stripe_length_um, "vss", "vss")
 
-    return [*units, shifter, decoder, top]
+    return [*units, shifter, trim, decoder, top]

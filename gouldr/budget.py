@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit, model, sizing
+from . import kit, model, sizing, trim
 
 # ============================================================================
 # Wiring first estimates
@@ -37,10 +37,7 @@ BUDGET_DNL_YIELD     = 0.95
 ROUT_MIN_OHM         = 900.0
 ROUT_MAX_OHM         = 1100.0
 SETTLE_SPEC_NS       = 20.0
-
-
-def peak_current(vref, rout_ohm):
-    return vref / (4 * rout_ohm)
+LOGIC_NS             = 2.0
 
 
 def strap_ohm(sheet_ohm, half_length_um, width_um):
@@ -48,10 +45,10 @@ def strap_ohm(sheet_ohm, half_length_um, width_um):
     return sheet_ohm * half_length_um / width_um / 2
 
 
-def strap_inl_lsb(vref, rout_ohm, bits, sheet_ohm, half_length_um=STRAP_HALF_UM,
+def strap_inl_lsb(vref, peak_amp, bits, sheet_ohm, half_length_um=STRAP_HALF_UM,
                   width_um=STRAP_WIDTH_UM):
     lsb = vref / 2 ** bits
-    return peak_current(vref, rout_ohm) * strap_ohm(sheet_ohm, half_length_um, width_um) / lsb
+    return peak_amp * strap_ohm(sheet_ohm, half_length_um, width_um) / lsb
 
 
 def link_ramp(network, link_ohm):
@@ -78,12 +75,15 @@ class Terms:
     coefficient:    float
     strap:          float
     strap_ohm:      float
+    peak_amp:       dict
     link:           float
     link_ohm:       float
     dnl_yield:      float
     inl_yield:      float
     rout:           dict
+    trim_setting:   dict
     settle_ns:      float
+    block_settle_ns: float
 
     @property
     def simulated(self):
@@ -111,20 +111,44 @@ def terms(study):
         drift.append(inl_shift(curve(name, ro_n=mean, ro_p=mean),
                                curve(name, ro_n=tracking, ro_p=tracking)))
 
-    # voltage coefficient, and Rout from the chord values
-    coefficient, rout = [], {}
+    # voltage coefficient, peak current, and Rout with the trim at the setting the rule picks
+    design = sizing.trim_choice(given.facts).design
+    curves = trim.gate_curves(given.corners)
+    scales = trim.corner_scale(given.facts, design.stripe_width_um, design.stripe_length_um,
+                               given.corners)
+    coefficient, rout, setting, peak = [], {}, {}, {}
     for name in corners:
+        corner = given.corners[name]
         solution = curve(name)
         coefficient.append(inl_shift(solution, curve(name, coefficient=False)))
-        values = model.output_resistance(net, solution.path_ohm, solution.link_ohm)
+        peak[name] = float(np.max(model.supply_current(net, solution.path_ohm, solution.link_ohm,
+                                                       corner.vref)))
+        network_ohm = model.output_resistance(net, solution.path_ohm, solution.link_ohm)
+        scale = scales[name]
+        setting[name] = trim.chosen_setting(design, curves[name], scale, network_ohm, solution.vout)
+        values = trim.trimmed_rout(design, curves[name], scale, network_ohm, solution.vout,
+                                   setting[name])
         rout[name] = (float(values.min()), float(values.max()))
 
     # wiring
     sheet = kit.metal_sheet_ohm(STRAP_METAL)
-    strap = max(strap_inl_lsb(given.corners[name].vref, rout[name][0], net.bits, sheet)
+    strap = max(strap_inl_lsb(given.corners[name].vref, peak[name], net.bits, sheet)
                 for name in corners)
     link_ohm = kit.metal_sheet_ohm(LINK_METAL) * LINK_LENGTH_UM / LINK_WIDTH_UM
     link = inl_shift(curve("tt", extra_ohm=link_ramp(net, link_ohm)), curve("tt"))
+
+    # settling at ss with the trim in series and its capacitance
+    settle_corner = given.corners[sizing.SETTLE_CORNER]
+    solution = curve(settle_corner.name)
+    network_ohm = model.output_resistance(net, solution.path_ohm, solution.link_ohm)
+    trimmed = trim.trimmed_rout(design, curves[settle_corner.name], scales[settle_corner.name],
+                                network_ohm, solution.vout,
+                                setting[settle_corner.name])
+    series = float(np.max(trimmed - network_ohm))
+    stripe = kit.stripe_farad(given.facts, design.stripe_width_um, design.stripe_length_um,
+                              settle_corner.cap)
+    gates, stripes = trim.load_farad(design, curves[settle_corner.name], stripe)
+    block_settle = sizing.settle_ns(given, sized, net, series, stripes, sizing.LOAD_F + gates)
 
     return Terms(
         mismatch_p995=study.yields.inl_p995,
@@ -134,12 +158,15 @@ def terms(study):
         coefficient=max(coefficient),
         strap=strap,
         strap_ohm=strap_ohm(sheet, STRAP_HALF_UM, STRAP_WIDTH_UM),
+        peak_amp=peak,
         link=link,
         link_ohm=link_ohm,
         dnl_yield=study.yields.dnl,
         inl_yield=study.yields.inl,
         rout=rout,
+        trim_setting=setting,
         settle_ns=study.choice.candidate.settle_ns,
+        block_settle_ns=block_settle,
     )
 
 
@@ -181,13 +208,18 @@ def rows(figures):
     ]
     for name, (low, high) in figures.rout.items():
         inside = ROUT_MIN_OHM <= low and high <= ROUT_MAX_OHM
-        table.append(Row(f"Rout at every code, {name}, untrimmed", f"{low:.0f} to {high:.0f} Ohm",
+        table.append(Row(f"Rout at every code, {name}, trim setting {figures.trim_setting[name]}",
+                         f"{low:.0f} to {high:.0f} Ohm",
                          f"{ROUT_MIN_OHM:.0f} to {ROUT_MAX_OHM:.0f} Ohm",
                          "within" if inside else "over"))
     table.append(Row(f"Settling, full scale to {sizing.SETTLE_LSB} LSB, network at ss",
                      f"{figures.settle_ns:.2f} ns",
                      f"{sizing.SETTLE_LIMIT_NS:g} ns of {SETTLE_SPEC_NS:g} ns",
                      "within" if figures.settle_ns <= sizing.SETTLE_LIMIT_NS else "over"))
+    table.append(Row(f"Settling, full scale to {sizing.SETTLE_LSB} LSB, with the trim at ss",
+                     f"{figures.block_settle_ns:.2f} ns",
+                     f"{SETTLE_SPEC_NS - LOGIC_NS:g} ns of {SETTLE_SPEC_NS:g} ns",
+                     "within" if figures.block_settle_ns <= SETTLE_SPEC_NS - LOGIC_NS else "over"))
     return table
 
 

@@ -228,7 +228,7 @@ def characterise(corners=None, lib=None, ngspice="ngspice", width_um=WIDTH_UM):
 # version and the size and time of every model file, so a change to any of
 # them runs the decks again.
 
-def _key(decks, lib, ngspice):
+def cache_key(decks, lib, ngspice):
     digest = hashlib.sha256()
     for name in sorted(decks):
         digest.update(f"{name}\n{decks[name]}".encode())
@@ -265,7 +265,7 @@ def _switch_figures(limits, pdk_root, pdk, ngspice, width_um):
     if os.sep not in ngspice and shutil.which(ngspice) is None:
         raise CharacteriseError(f"{ngspice} is not on PATH")
     decks = {name: deck(corner, lib, width_um) for name, corner in corners.items()}
-    path = CACHE / f"{_key(decks, lib, ngspice)}.json"
+    path = CACHE / f"{cache_key(decks, lib, ngspice)}.json"
     cached = _read_cache(path) if path.is_file() else None
     if cached is None:
         cached = characterise(corners, lib, ngspice, width_um)

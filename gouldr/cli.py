@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import block, kit, netlist, sizing
+from . import block, kit, netlist, sizing, trim
 
 CASES = Path("tests/cases")
 BLOCKS = ((4, 4), (2, 4))
@@ -64,7 +64,7 @@ def show_sizing():
     study = sizing.study()
     given, sized, choice = study.given, study.sized, study.choice
     unit = sized.design
-    r_ohm = network.unit_resistance(sizing.R0_OHM, sizing.NU)
+    r_ohm = network.unit_resistance(sizing.network_ohm(given.facts), sizing.NU)
 
     # switch characterisation
     print(f"Switch characterisation, Ro x W at L = {characterise.LENGTH_UM} um, "
@@ -74,6 +74,25 @@ def show_sizing():
     for name, corner in given.corners.items():
         print(f"{name:<8}{corner.vref:>6.2f}{corner.temp_c:>7.0f}"
               f"{given.figures[name]['nmos']:>12.1f}{given.figures[name]['pmos']:>12.1f}  Ohm um")
+
+    # output trim
+    chosen = sizing.trim_choice(given.facts)
+    design, prediction = chosen.design, chosen.prediction
+    total = 2 ** design.bits - 1
+    print()
+    print(f"Output trim, {chosen.passing} of {chosen.candidates} designs within "
+          f"{trim.DEVIATION_OHM:g} Ohm of {trim.TARGET_OHM:g} Ohm and {1e12 * trim.GATE_FARAD:g} pF "
+          "of gates at ss, largest network kept")
+    print(f"stripe     {design.stripe_width_um:.2f} x {design.stripe_length_um:.3f} um, "
+          f"{design.stripe_ohm:.1f} Ohm at tt; Rf {design.fixed} stripes, branch k "
+          f"{design.multiple} x 2^k stripes")
+    print(f"unit gate  nmos {design.nmos.fingers} x {design.nmos.finger_um:g} um, "
+          f"pmos {design.pmos.fingers} x {design.pmos.finger_um:g} um; "
+          f"all gates {total * design.nmos.width_um:g} um and {total * design.pmos.width_um:g} um")
+    print(f"network    {prediction.network_ohm:.1f} Ohm at tt, default setting {design.default}")
+    for name in given.corners:
+        print(f"{name:<8}   setting {prediction.settings[name]}, Rout {prediction.least[name]:.0f} to "
+              f"{prediction.greatest[name]:.0f} Ohm over the output range")
 
     # stripe search
     print()
@@ -123,7 +142,8 @@ def show_sizing():
     print("Budget of the chosen unit, model figures beside each budget")
     print(budget.format_rows(budget.rows(figures)))
     print(f"Strap: {budget.STRAP_WIDTH_UM:g} um of {budget.STRAP_METAL}, {budget.STRAP_HALF_UM:g} um "
-          f"from the feed, {figures.strap_ohm:.2f} Ohm to the far end, peak current VREF / (4 Rout). "
+          f"from the feed, {figures.strap_ohm:.2f} Ohm to the far end, peak network current "
+          f"{1000 * max(figures.peak_amp.values()):.2f} mA (model, worst corner). "
           f"Link: {budget.LINK_LENGTH_UM:g} um of {budget.LINK_WIDTH_UM:g} um {budget.LINK_METAL}, "
           f"{figures.link_ohm:.2f} Ohm, ramped over the unary paths.")
     print(f"Systematic INL of the model, worse of ss and ff: {figures.systematic:.3f} LSB")
@@ -157,7 +177,7 @@ def show_mismatch(samples=2000, seed=1):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gouldr")
-    parser.add_argument("step", choices=["size", "netlist", "layout", "reference", "mismatch"])
+    parser.add_argument("step", choices=["size", "netlist", "layout", "reference", "mismatch", "benches"])
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--plain", action="store_true", help="write plain SPICE even where Hdl21 is present")
     args = parser.parse_args(argv)
@@ -172,6 +192,10 @@ def main(argv=None):
             return write_reference()
         if args.step == "mismatch":
             return show_mismatch()
+        if args.step == "benches":
+            from . import bench
+            bench.write(Path.cwd())
+            return 0
         from . import layout
         layout.build_unit(sizing.size_unit(), args.build)
         return 0

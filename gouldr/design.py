@@ -54,6 +54,33 @@ class Shifter:
     driver_p: Switch
 
 
+# Rf is fixed stripes in parallel, and branch k holds multiple 2^k stripes
+# in parallel in series with a transmission gate of 2^k unit gates.
+
+@dataclass(frozen=True)
+class TrimDesign:
+    stripe_width_um:  float
+    stripe_length_um: float
+    stripe_ohm:       float
+    fixed:            int
+    nmos:             Switch
+    pmos:             Switch
+    default:          int
+    inverter_n:       Switch
+    inverter_p:       Switch
+    bits:             int = 3
+    multiple:         int = 1
+
+    @property
+    def settings(self):
+        return 2 ** self.bits
+
+    @property
+    def stripe_model(self):
+        code = f"{self.stripe_width_um:.2f}".replace(".", "p")
+        return f"sky130_fd_pr__res_xhigh_po_{code}"
+
+
 # units holds one source unit per path in model order: the Nb binary paths
 # (b0 first), the 2^Nu - 1 unary paths (t1 first), then the termination
 # path to vref and the one to vss.
@@ -66,6 +93,7 @@ class BlockDesign:
     units: tuple
     link_length_um: float
     shifter: Shifter
+    trim: TrimDesign
 
     @property
     def network(self):

@@ -375,11 +375,13 @@ def stamp_ends(matrix, a, b, capacitance):
 
 
 def network_tau(network, half_ohm, link_ohm, half, link, stripe_farad, ro_n, ro_p,
-                load_farad, code_from, code_to, vref=1.0):
-    """Elmore tau at out for a step between two codes, each stripe's capacitance half at each end.
+                load_farad, code_from, code_to, vref=1.0, series_ohm=0.0, core_farad=0.0):
+    """Elmore tau at the load for a step between two codes, each stripe's capacitance half at each end.
 
     half_ohm and link_ohm are the arrays of one half path and of one R, and
-    stripe_farad maps an Array to the capacitance of one of its stripes.
+    stripe_farad maps an Array to the capacitance of one of its stripes. A
+    series_ohm above 0 puts the load behind that resistance (the output trim)
+    and core_farad on the network's own output.
     """
     vss, rail, terminal, out = 0, 1, network.nb + 2, network.nb + 3
     nodes = [rail + 1 + index for index in range(network.nb)] + [terminal, out]
@@ -405,10 +407,16 @@ def network_tau(network, half_ohm, link_ohm, half, link, stripe_farad, ro_n, ro_
     for a, b in zip(chain[:-1], chain[1:]):
         array(a, b, link_ohm, link)
 
+    load = out
+    if series_ohm > 0:
+        load, count = count, count + 1
+        elements.append((out, load, series_ohm, 0.0))
+
     capacitance = np.zeros((count, count))
     for a, b, _, farad in elements:
         stamp_ends(capacitance, a, b, farad)
-    capacitance[out, out] += load_farad
+    capacitance[out, out] += core_farad
+    capacitance[load, load] += load_farad
 
     def state(code):
         conductance = np.zeros((count, count))
@@ -426,4 +434,12 @@ def network_tau(network, half_ohm, link_ohm, half, link, stripe_farad, ro_n, ro_
 
     before = state(code_from)[1]
     conductance, after = state(code_to)
-    return elmore_tau(conductance, capacitance, after - before, [vss, rail], out)
+    return elmore_tau(conductance, capacitance, after - before, [vss, rail], load)
+
+
+def supply_current(network, path_ohm, link_ohm, vref, codes=None):
+    """Current drawn from vref by the network at each code."""
+    drive = _drives(network, codes)
+    voltages = node_voltages(network, path_ohm, link_ohm, drive, vref)
+    v_node = voltages[..., _path_nodes(network)]
+    return np.sum(drive * (vref - v_node) / np.asarray(path_ohm, dtype=float), axis=-1)

@@ -8,7 +8,7 @@ from typing import Mapping
 
 import numpy as np
 
-from . import characterise, kit, layout, model, network
+from . import characterise, kit, layout, model, network, trim
 from .characterise import CharacteriseError
 from .design import GRID_UM, STRIPE_WIDTHS_UM, BlockDesign, Shifter, Switch, UnitDesign, snap
 
@@ -22,12 +22,18 @@ from .design import GRID_UM, STRIPE_WIDTHS_UM, BlockDesign, Shifter, Switch, Uni
 RON_N_OHM_UM = 2160.0
 RON_P_OHM_UM = 6880.0
 
-R0_OHM         = 1000.0
+R0_OHM         = trim.TARGET_OHM
 NU             = 4
 RO_SHARE       = 0.01
 SWITCH_L_UM    = 0.5
 FINGERS        = 8
 FINGER_MIN_UM  = layout.FINGER_MIN_UM
+
+# The extracted unit reads the PMOS 36 % above its schematic with 8.91 um
+# fingers and 7 % above with 6.415 um fingers, because each contact column
+# adds a fixed resistance that grows with the finger, so fingers stay below
+# this width.
+FINGER_MAX_UM  = 6.5
 
 # ============================================================================
 # Stripe search
@@ -118,7 +124,7 @@ def ceil_grid(value_um):
 
 
 def switch_for(width_um):
-    fingers = FINGERS
+    fingers = max(FINGERS, math.ceil(width_um / FINGER_MAX_UM - 1e-9))
     while fingers > 1 and width_um / fingers < FINGER_MIN_UM:
         fingers -= 1
     finger = max(ceil_grid(width_um / fingers), FINGER_MIN_UM)
@@ -194,12 +200,13 @@ def size(given, width_um, series=1, parallel=1, r0_ohm=R0_OHM, nu=NU, refine=Fal
     return Sized(design, half, link, two_r, ro_n, ro_p)
 
 
-def size_unit(facts=None, stripe_um=None, r0_ohm=R0_OHM, nu=NU, series=None, parallel=None,
+def size_unit(facts=None, stripe_um=None, r0_ohm=None, nu=NU, series=None, parallel=None,
               figures=None):
     """Source unit for one stripe, or for the stripe that the search chooses."""
     if stripe_um is not None and stripe_um not in STRIPE_WIDTHS_UM:
         raise ValueError(f"res_xhigh_po comes in {STRIPE_WIDTHS_UM} um, not {stripe_um}")
     given = inputs(facts, figures)
+    r0_ohm = network_ohm(given.facts) if r0_ohm is None else r0_ohm
     if stripe_um is None:
         chosen = study(given, r0_ohm=r0_ohm, nu=nu).choice.candidate
         stripe_um, series, parallel = chosen.width_um, chosen.series, chosen.parallel
@@ -210,8 +217,8 @@ def size_unit(facts=None, stripe_um=None, r0_ohm=R0_OHM, nu=NU, series=None, par
 # Candidate figures
 # ============================================================================
 
-def settle_ns(given, sized, net):
-    """Network settling from full scale to SETTLE_LSB at the settling corner."""
+def settle_ns(given, sized, net, series_ohm=0.0, core_farad=0.0, load_farad=LOAD_F):
+    """Settling from full scale to SETTLE_LSB at the settling corner, with an optional trim."""
     corner = given.corners[SETTLE_CORNER]
 
     def stripe_farad(array):
@@ -222,8 +229,8 @@ def settle_ns(given, sized, net):
     link_ohm = model.array_ohm(given.facts, sized.link, state)
     full = 2 ** net.bits - 1
     tau = max(model.network_tau(net, half_ohm, link_ohm, sized.half, sized.link, stripe_farad,
-                                sized.ro_n[corner.name], sized.ro_p[corner.name], LOAD_F,
-                                start, end, corner.vref)
+                                sized.ro_n[corner.name], sized.ro_p[corner.name], load_farad,
+                                start, end, corner.vref, series_ohm, core_farad)
               for start, end in ((0, full), (full, 0)))
     return tau * math.log(full / SETTLE_LSB) * 1e9
 
@@ -405,8 +412,9 @@ def _key(given):
 _STUDIES = {}
 
 
-def study(given=None, r0_ohm=R0_OHM, nu=NU, samples=SAMPLES, seed=SEED):
+def study(given=None, r0_ohm=None, nu=NU, samples=SAMPLES, seed=SEED):
     given = given or inputs()
+    r0_ohm = network_ohm(given.facts) if r0_ohm is None else r0_ohm
     key = (_key(given), r0_ohm, nu, samples, seed)
     if key not in _STUDIES:
         results = [evaluate(given, width, series, parallel, r0_ohm, nu, samples, seed)
@@ -428,6 +436,30 @@ def study(given=None, r0_ohm=R0_OHM, nu=NU, samples=SAMPLES, seed=SEED):
 
 
 # ============================================================================
+# Output trim
+# ============================================================================
+# The trim stripes take the widest width of the kit, where the heads are the
+# smallest share of a short stripe.
+
+TRIM_WIDTH_UM = 5.73
+
+_TRIMS = {}
+
+
+def trim_choice(facts=None):
+    facts = facts or kit.load()
+    key = repr(facts)
+    if key not in _TRIMS:
+        _TRIMS[key] = trim.search(facts, trim.gate_curves(), characterise.load_corners(), TRIM_WIDTH_UM)
+    return _TRIMS[key]
+
+
+def network_ohm(facts=None):
+    """Rout of the network alone at tt: R0 less the trim's default setting at mid-scale."""
+    return round(trim_choice(facts).prediction.network_ohm, 1)
+
+
+# ============================================================================
 # Block
 # ============================================================================
 
@@ -439,12 +471,13 @@ SHIFTER = Shifter(pull_down=Switch(2, 5.0), latch=Switch(1, 2.0, 0.5),
 BLOCK_NAMES = {(4, 4): "gouldr_dac8", (2, 4): "gouldr_dac6"}
 
 
-def size_block(nb, nu, facts=None, r0_ohm=R0_OHM):
+def size_block(nb, nu, facts=None):
     facts = facts or kit.load()
+    r0_ohm = network_ohm(facts)
     unit = size_unit(facts, r0_ohm=r0_ohm, nu=nu)
     r_ohm = network.unit_resistance(r0_ohm, nu)
     link = kit.stripe_length_for(facts, unit.stripe_width_um, r_ohm * unit.parallel / unit.series)
     paths = nb + 2 ** nu - 1 + 2
     name = BLOCK_NAMES.get((nb, nu), f"gouldr_dac{nb + nu}_{nb}p{nu}")
     return BlockDesign(name=name, nb=nb, nu=nu, units=(unit,) * paths,
-                       link_length_um=snap(link), shifter=SHIFTER)
+                       link_length_um=snap(link), shifter=SHIFTER, trim=trim_choice(facts).design)

@@ -16,10 +16,14 @@ class DeckError(RuntimeError):
         self.stdout = stdout
 
 
+# The kit's compatibility mode, then ngspice's default mode as the sign-off
+# configurations set it, because in the kit's mode every point of a sweep is
+# a cold start.
 KIT_INIT = """\
 set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
+unset ngbehavior
 """
 
 

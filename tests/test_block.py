@@ -36,7 +36,8 @@ RUN_DECK = """\
 * makes the body resistance negative.
 .option noopiter
 
-xdut {bits} out vref vlogic vss gouldr_dac8
+* trim inputs low, which leaves the unloaded output unchanged
+xdut {bits} vss vss vss out vref vlogic vss gouldr_dac8
 vref   vref   0 3.3
 vlogic vlogic 0 1.8
 vss    vss    0 0
@@ -201,7 +202,8 @@ def test_evaluator_refuses_a_gate_it_does_not_know(standard):
 def test_ports_in_order(built):
     design, cells = built
     bits = [f"b{bit}" for bit in range(design.nb + design.nu)]
-    assert cells[design.name]["ports"] == bits + ["out", "vref", "vlogic", "vss"]
+    trims = [f"trim{bit}" for bit in range(design.trim.bits)]
+    assert cells[design.name]["ports"] == bits + trims + ["out", "vref", "vlogic", "vss"]
     assert list(cells)[-1] == design.name
 
 
@@ -213,11 +215,13 @@ def test_counts_of_units_shifters_links_and_dummies(built):
     by_prefix = lambda prefix: [name for name in top["devices"] if name.startswith(prefix)]
 
     assert len(instances(top, "gouldr_unit")) == design.nb + design.unary + 2
-    assert len(instances(top, block.SHIFTER_NAME)) == design.nb + design.unary
+    assert len(instances(top, block.SHIFTER_NAME)) == design.nb + design.unary + design.trim.bits
     assert len(by_prefix("link")) == (design.nb + 1) * stripes_per_r
     assert len(by_prefix("dummy")) == 2
     assert len(instances(top, f"{design.name}_decoder")) == 1
-    assert len(top["devices"]) == 1 + 2 * (design.nb + design.unary) + 2 + (design.nb + 1) * stripes_per_r + 2
+    assert len(instances(top, block.TRIM_NAME)) == 1
+    assert len(top["devices"]) == (1 + 2 * (design.nb + design.unary) + 2 + (design.nb + 1) * stripes_per_r + 2
+                                   + design.trim.bits + 1)
 
 
 def test_termination_pair_is_always_on(built):
@@ -235,6 +239,36 @@ def test_a_bit_at_one_drives_its_unit_low():
     assert devices["mdt"][1] == ("x", "in", "vss", "vss")
     assert devices["mon"][1] == ("out", "xb", "vss", "vss")
     assert devices["mop"][1] == ("out", "xb", "vref", "vref")
+
+
+def test_trim_branches_are_binary(built):
+    design, cells = built
+    trim = design.trim
+    devices = cells[block.TRIM_NAME]["devices"]
+    stripes = lambda prefix: [device for name, device in devices.items() if name.startswith(prefix)]
+
+    assert len(stripes("rf")) == trim.fixed
+    assert all(device[1][:2] == ("core", "out") for device in stripes("rf"))
+    for bit in range(trim.bits):
+        branch = stripes(f"rb{bit}")
+        assert len(branch) == trim.multiple * 2 ** bit
+        assert all(device[1][:2] == ("core", f"m{bit}") for device in branch)
+        assert devices[f"mtn{bit}"][2]["m"] == 2 ** bit * trim.nmos.fingers
+        assert devices[f"mtp{bit}"][2]["m"] == 2 ** bit * trim.pmos.fingers
+
+
+def test_a_trim_input_at_one_turns_its_gate_on(built):
+    design, cells = built
+    top = cells[design.name]["devices"]
+    devices = cells[block.TRIM_NAME]["devices"]
+    for bit in range(design.trim.bits):
+        # the shifter pulls its output low for a high input
+        assert top[f"shift_trim{bit}"][1][:2] == (f"trim{bit}", f"gtrim{bit}")
+        assert devices[f"mtp{bit}"][1] == (f"m{bit}", f"g{bit}", "out", "vref")
+        assert devices[f"min{bit}"][1] == (f"h{bit}", f"g{bit}", "vss", "vss")
+        assert devices[f"mip{bit}"][1] == (f"h{bit}", f"g{bit}", "vref", "vref")
+        assert devices[f"mtn{bit}"][1] == (f"m{bit}", f"h{bit}", "out", "vss")
+    assert top["trim"][1] == ("core", "out") + tuple(f"gtrim{bit}" for bit in range(design.trim.bits)) + ("vref", "vss")
 
 
 def test_dummies_sit_on_vss(built):
@@ -264,15 +298,21 @@ def steps_to(cell, target):
 def test_every_stripe_has_r1_toward_out(built):
     design, cells = built
     checked = 0
-    for name in [unit.name for unit in design.units] + [design.name]:
+    # The network ends at core, and the trim joins core to out.
+    targets = {**{unit.name: "out" for unit in design.units}, design.name: "core"}
+    for name, target in targets.items():
         cell = cells[name]
-        distance = steps_to(cell, "out")
+        distance = steps_to(cell, target)
         for device_name, device in cell["devices"].items():
             if "res_xhigh_po" in device[0] and not device_name.startswith("dummy"):
                 first, second = device[1][:2]
                 assert distance[second] < distance[first], (name, device_name)
                 checked += 1
     assert checked >= 2 + design.nb + 1
+
+    trim = cells[block.TRIM_NAME]["devices"]
+    ends = [device[1][1] for device in trim.values() if "res_xhigh_po" in device[0]]
+    assert ends and all(end == "out" or end.startswith("m") for end in ends)
 
 
 def test_stripe_arrays_keep_r1_toward_out():
@@ -289,7 +329,7 @@ def test_stripe_arrays_keep_r1_toward_out():
 
     top = cells[design.name]["devices"]
     assert len([name for name in top if name.startswith("link")]) == 6 * (design.nb + 1)
-    distance = steps_to(cells[design.name], "out")
+    distance = steps_to(cells[design.name], "core")
     for name, device in top.items():
         if name.startswith("link"):
             assert distance[device[1][1]] < distance[device[1][0]], name

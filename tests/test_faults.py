@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from gouldr import characterise, kit, sizing
+from gouldr import characterise, kit, network, sizing
 from gouldr.netlist import NFET
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -80,8 +80,9 @@ def test_unary_short_takes_a_fifth_off_one_path(tmp_path):
     found = probe(patched_copy(tmp_path, "unary_2r_short.patch"))
     assert found["t8"]["name"] != found["shared"]["name"]
 
-    # 2R less 20 % is two stripes of 0.2 R less each, R = 8 kOhm
-    assert found["shared_ohm"] - found["t8_ohm"] == pytest.approx(0.2 * 8000, rel=0.002)
+    # 2R less 20 % is two stripes of 0.2 R less each, R = 8 (R0 less the default trim)
+    r_ohm = network.unit_resistance(sizing.network_ohm(), 4)
+    assert found["shared_ohm"] - found["t8_ohm"] == pytest.approx(0.2 * r_ohm, rel=0.002)
     assert found["t8"]["nmos"] == found["shared"]["nmos"]
 
 

@@ -9,7 +9,7 @@ import time
 
 import pytest
 
-from gouldr import characterise, kit, sizing
+from gouldr import characterise, kit, network, sizing
 from gouldr.characterise import CharacteriseError
 
 SWITCH_DECK = """\
@@ -268,8 +268,8 @@ def test_the_choice_flows_into_the_unit_and_the_block(given):
         (chosen.width_um, chosen.series, chosen.parallel)
     block = sizing.size_block(4, 4)
     assert block.units[0] == unit
-    link = kit.stripe_length_for(given.facts, unit.stripe_width_um,
-                                 8000.0 * unit.parallel / unit.series)
+    r_ohm = network.unit_resistance(sizing.network_ohm(given.facts), sizing.NU)
+    link = kit.stripe_length_for(given.facts, unit.stripe_width_um, r_ohm * unit.parallel / unit.series)
     assert block.link_length_um == pytest.approx(link, abs=0.003)
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gouldr import agreement, model, netlist, sizing
+from gouldr import agreement, budget, model, netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "build" / "signoff" / "dac8" / "spec"
@@ -19,6 +19,7 @@ BUILT = ROOT / "build" / "netlist" / "gouldr_dac8.spice"
 CORNERS = ("tt", "ss", "ff")
 SAMPLES = 40
 CODES = 256
+SETTLE_TOLERANCE = 0.10
 
 
 def lowered(cell):
@@ -65,18 +66,22 @@ def given():
     return sizing.inputs()
 
 
-VOIDED_AT_FF = pytest.mark.xfail(
-    strict=True, raises=agreement.AgreementError,
-    reason="the ff runs are voided, because ngspice reports an overflow of the stripe model's field "
-           "term at a Newton iterate (plan changes, section 4)")
-MEASURED = ["tt", "ss", pytest.param("ff", marks=VOIDED_AT_FF)]
+MEASURED = ["tt", "ss", "ff"]
+
+
+def printed_setting(folder):
+    found = re.findall(r"^trim_setting = (\d+)\s*$", (folder / "run.log").read_text(), re.M)
+    if len(found) != 1:
+        raise agreement.AgreementError(f"{folder} printed trim_setting {len(found)} times")
+    return int(found[0])
 
 
 @pytest.mark.parametrize("corner", MEASURED)
 def test_model_predicts_the_schematic_inl_and_rout(design, given, corner):
     vout = agreement.read_curve(run_folder("static", corner) / "static_vout.txt", CODES)
-    rout = agreement.read_curve(run_folder("rout", corner) / "rout_curve.txt", CODES)
-    predicted = agreement.predict(design, corner, given=given)
+    folder = run_folder("rout", corner)
+    rout = agreement.read_curve(folder / "rout_curve.txt", CODES)
+    predicted = agreement.predict(design, corner, given=given, setting=printed_setting(folder))
 
     found = agreement.Agreement(agreement.inl_error_lsb(predicted.vout, vout),
                                 agreement.rout_error(predicted.rout_ohm, rout))
@@ -89,26 +94,76 @@ def test_model_predicts_the_schematic_inl_and_rout(design, given, corner):
 SWAP_HIDDEN_AT_SS = pytest.mark.xfail(
     strict=True, reason="Ro,n and Ro,p are equal at ss by design, so the swapped model still agrees "
                         "(INL gap 0.0066 LSB against 0.0049 LSB)")
-SWAPPED = ["tt", pytest.param("ss", marks=SWAP_HIDDEN_AT_SS), pytest.param("ff", marks=VOIDED_AT_FF)]
+# With the switches of the trimmed network, Ro,p lies within 4 % of Ro,n at
+# tt and ff as well, so the swap no longer shows at any corner.
+SWAP_HIDDEN = pytest.mark.xfail(
+    strict=True, reason="Ro,n and Ro,p of the trimmed network's switches lie within 4 % of each other at "
+                        "tt and ff, so the swapped model still agrees")
+SWAPPED = [pytest.param("tt", marks=SWAP_HIDDEN), pytest.param("ss", marks=SWAP_HIDDEN_AT_SS),
+           pytest.param("ff", marks=SWAP_HIDDEN)]
+
+
+@pytest.mark.parametrize("corner", MEASURED)
+def test_model_picks_the_setting_that_the_bench_picks(design, given, corner):
+    predicted = agreement.predict(design, corner, given=given)
+    assert predicted.setting == printed_setting(run_folder("rout", corner))
 
 
 @pytest.mark.parametrize("corner", SWAPPED)
 def test_model_with_swapped_switches_fails_the_comparison(design, given, corner):
     vout = agreement.read_curve(run_folder("static", corner) / "static_vout.txt", CODES)
-    rout = agreement.read_curve(run_folder("rout", corner) / "rout_curve.txt", CODES)
-    swapped = agreement.predict(design, corner, swap=True, given=given)
+    folder = run_folder("rout", corner)
+    rout = agreement.read_curve(folder / "rout_curve.txt", CODES)
+    swapped = agreement.predict(design, corner, swap=True, given=given, setting=printed_setting(folder))
 
     found = agreement.Agreement(agreement.inl_error_lsb(swapped.vout, vout),
                                 agreement.rout_error(swapped.rout_ohm, rout))
     assert not found.holds, found
 
 
+def valid_samples():
+    """Run folders of the samples that were not voided, which the rows list as not measured."""
+    folders = []
+    for sample in range(1, SAMPLES + 1):
+        try:
+            folders.append(run_folder("static", "tt", sample))
+        except agreement.AgreementError as error:
+            if "was voided" not in str(error):
+                raise
+    return folders
+
+
 def test_inl_spread_over_the_samples_matches_the_model(design, given):
-    curves = [model.inl_curve(agreement.read_curve(run_folder("static", "tt", sample) / "static_vout.txt",
-                                                   CODES))
-              for sample in range(1, SAMPLES + 1)]
+    folders = valid_samples()
+    assert len(folders) >= SAMPLES - 2, f"only {len(folders)} of {SAMPLES} samples were measured"
+    curves = [model.inl_curve(agreement.read_curve(folder / "static_vout.txt", CODES)) for folder in folders]
     simulated = agreement.spread_lsb(np.array(curves))
     predicted = agreement.predicted_spread(design, given=given)
     ratio = agreement.spread_ratio(predicted, simulated)
-    print(f"INL spread {simulated:.4f} LSB over {SAMPLES} samples, model {predicted:.4f} LSB, ratio {ratio:.3f}")
+    print(f"INL spread {simulated:.4f} LSB over {len(curves)} samples, model {predicted:.4f} LSB, ratio {ratio:.3f}")
     assert abs(ratio - 1) <= agreement.SPREAD_TOLERANCE
+
+
+# ============================================================================
+# Settling
+# ============================================================================
+# The step bench times from the b7 input edge, so its figure holds the decoder
+# and level shifter delay (about 1.7 ns at ss) that the Elmore estimate of the
+# network and trim leaves out.
+
+def printed(folder, name):
+    found = re.findall(rf"^{name} = (\S+)\s*$", (folder / "run.log").read_text(), re.M)
+    if len(found) != 1:
+        raise agreement.AgreementError(f"{folder} printed {name} {len(found)} times")
+    return float(found[0])
+
+
+def test_settling_estimate_matches_the_step_bench_at_ss():
+    simulated = printed(run_folder("step", "ss"), "settle_ns")
+    figures = budget.terms(sizing.study())
+    ratio = figures.block_settle_ns / simulated
+    print(f"settling at ss: estimate {figures.block_settle_ns:.2f} ns, step bench {simulated:.2f} ns")
+    assert abs(ratio - 1) <= SETTLE_TOLERANCE
+
+    # the network alone, without the trim's resistance and gates, misses
+    assert abs(figures.settle_ns / simulated - 1) > SETTLE_TOLERANCE

@@ -6,7 +6,7 @@
 * at 0 (within 1e-3 LSB) and dnl_pass 1, and the rout deck must print
 * rout_min_ohm and rout_max_ohm at 1000.
 
-.subckt gouldr_dac6 b0 b1 b2 b3 b4 b5 out vref vlogic vss
+.subckt gouldr_dac6 b0 b1 b2 b3 b4 b5 trim0 trim1 trim2 out vref vlogic vss
 bcode code vss v = u(v(b0,vss) - v(vlogic,vss) / 2)
 +                + 2   * u(v(b1,vss) - v(vlogic,vss) / 2)
 +                + 4   * u(v(b2,vss) - v(vlogic,vss) / 2)

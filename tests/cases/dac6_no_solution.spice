@@ -6,7 +6,7 @@
 * sweep ends early, and the rout deck when it cannot read code 37. Neither
 * may print a figure.
 
-.subckt gouldr_dac6 b0 b1 b2 b3 b4 b5 out vref vlogic vss
+.subckt gouldr_dac6 b0 b1 b2 b3 b4 b5 trim0 trim1 trim2 out vref vlogic vss
 bcode code vss v = u(v(b0,vss) - v(vlogic,vss) / 2)
 +                + 2   * u(v(b1,vss) - v(vlogic,vss) / 2)
 +                + 4   * u(v(b2,vss) - v(vlogic,vss) / 2)

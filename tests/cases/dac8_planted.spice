@@ -29,7 +29,7 @@
 * The rout deck must print the least and the greatest of Rout(d). lsb_a = 300
 * puts that code far above vref, so both decks must stop there with an error.
 
-.subckt gouldr_dac8 b0 b1 b2 b3 b4 b5 b6 b7 out vref vlogic vss
+.subckt gouldr_dac8 b0 b1 b2 b3 b4 b5 b6 b7 trim0 trim1 trim2 out vref vlogic vss
 
 * code
 bcode code vss v = u(v(b0,vss) - v(vlogic,vss) / 2)

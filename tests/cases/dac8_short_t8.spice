@@ -21,7 +21,7 @@
 *
 * and the rout deck 16 kOhm / 16.25 = 984.615 Ohm at every code.
 
-.subckt gouldr_dac8 b0 b1 b2 b3 b4 b5 b6 b7 out vref vlogic vss
+.subckt gouldr_dac8 b0 b1 b2 b3 b4 b5 b6 b7 trim0 trim1 trim2 out vref vlogic vss
 
 * bit and thermometer decode
 bhalf  half  vss v = v(vlogic,vss) / 2

@@ -1,0 +1,503 @@
+# ----------------------------------------------------------------------------
+# common.py : deck pieces that every bench shares
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+TRIM_BITS    = 3
+TRIM_TARGET  = 1000
+TEST_CURRENT = "10u"
+RAMP_POINTS  = 10
+VREF_MAX_MA  = 3
+
+# transient path
+# Once a MOS device holds 3.5 V, ngspice lets its next Newton iterate rise to
+# three times that plus 2 V, where below 3.5 V it stops at 4 V. With vref at
+# 3.6 V some stripe of the kit's resistor is then driven past its pole at a
+# code change, and every dc sweep at ff ends in an overflow or on a false
+# root. Above the tt corner's 3.3 V the benches take their sweeps as
+# transients that start from rest.
+TRANSIENT_VREF = 3.4
+RISE_NS        = 200    # vref ramp from 0 V, slow enough that out follows it with every switch off
+HOLD_NS        = 40     # settles out to within 5e-6 LSB at tt and ss, where 30 ns leaves 5e-5 LSB
+EDGE_NS        = 1      # edges of the trim and test sources
+STEP_NS        = 1      # a longer step crosses a latch flip unresolved and can end on a false root
+READ_NS        = 2      # each level is read this long before the next edge
+
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    nb:   int
+    nu:   int
+
+    @property
+    def bits(self):
+        return self.nb + self.nu
+
+    @property
+    def codes(self):
+        return 2 ** self.bits
+
+    @property
+    def mid(self):
+        return 2 ** (self.bits - 1)
+
+    @property
+    def cell(self):
+        return f"gouldr_{self.name}"
+
+    @property
+    def settings(self):
+        return 2 ** TRIM_BITS
+
+    @property
+    def ports(self):
+        return ([f"b{bit}" for bit in range(self.bits)] + [f"trim{bit}" for bit in range(TRIM_BITS)]
+                + ["out", "vref", "vlogic", "vss"])
+
+
+VARIANTS = (Variant("dac8", 4, 4), Variant("dac6", 2, 4))
+
+
+def rule(char="-"):
+    return "* " + char * 76
+
+
+def title(variant, bench, line, description):
+    """Title line and banner of a generated deck."""
+    return "\n".join([
+        f"* {variant.cell} {line}",
+        rule(),
+        f"* {bench}.sp : {description}",
+        rule(),
+        "* Written by gouldr/bench (make benches) for this variant, so edit the",
+        "* generator rather than this file.",
+        "",
+    ])
+
+
+def section(name):
+    return f"\n* {name}"
+
+
+def dut(variant):
+    return f"xdut {' '.join(variant.ports)} {variant.cell}"
+
+
+def supplies(vlogic="{vlogic}", ac=False):
+    tone = " ac 1" if ac else ""
+    return "\n".join([
+        section("supplies and load").lstrip("\n"),
+        f"vlogic vlogic 0   dc {vlogic}{tone}",
+        "vss    vss    0   0",
+        "cload  out    vss {cload}",
+        "",
+        "* The first point of each sweep starts every node at 0 V, where vref starts.",
+        "* From the point before, or from the device models' own starting values,",
+        "* the Newton run can keep out at several volts while every switch is off,",
+        "* or reach a root where current circulates through stripes past their pole",
+        "* (out at -0.7 V at ss).",
+        ".nodeset all=0",
+    ])
+
+
+def bit_of(node, bit):
+    """Level of one bit of the value on node, which is clamped at 0 below."""
+    low, high = 2 ** bit, 2 ** (bit + 1)
+    return (f"floor((max(v({node}), 0) + 0.5) / {low})"
+            f" - 2 * floor((max(v({node}), 0) + 0.5) / {high})")
+
+
+def reference(ramp="code", level="{vdd}"):
+    """vref, rising from 0 V while the ramp node or the trim selection passes -10 to 0."""
+    return (f"bvref vref 0 v = {level} * min(1, max(0, (min(v({ramp}), v(sel)) + {RAMP_POINTS})"
+            f" / {RAMP_POINTS}))")
+
+
+def ramp_source(ns):
+    """Ramp node for reference(), at 0 in dc analyses and passing -10 to 0 over the first ns of a transient."""
+    return f"vramp ramp 0 dc 0 pwl(0 -{RAMP_POINTS} {ns}n 0)"
+
+
+# The code sweeps take the MSB value in order and the LSBs in a reflected
+# Gray order, so that each step flips one level shifter. A step that flips
+# five at once (code 127 to 128) can send a Newton run to a false root of the
+# stripe model. The deck puts the results back in code order.
+
+def sweep_codes(variant):
+    """The code at each point of a code sweep."""
+    size, codes = 2 ** variant.nb, []
+    for upper in range(2 ** variant.nu):
+        for step in range(size):
+            lower = step if upper % 2 == 0 else size - 1 - step
+            codes.append(upper * size + (lower ^ (lower >> 1)))
+    return codes
+
+
+def sweep_index(variant, code):
+    return sweep_codes(variant).index(code)
+
+
+def xor(first, second):
+    return f"({first}) + ({second}) - 2 * ({first}) * ({second})"
+
+
+def code_bits(variant, node="code", periods=None):
+    """Bits of the code at sweep point v(node), through the helper nodes of the order.
+
+    With periods, the sweep point also steps up by one every periods holds of a
+    transient once vref is up, where the deck's staircase parameter is 1.
+    """
+    size = 2 ** variant.nb
+    index = f"v({node})"
+    if periods:
+        stairs = f"floor((time - {RISE_NS + EDGE_NS / 2:g}n) / {periods * HOLD_NS}n)"
+        index += f" + {{staircase}} * min({variant.codes - 1}, max(0, {stairs}))"
+    lines = [
+        f"bindex index 0 v = floor(max({index}, 0) + 0.5)",
+        f"bupper upper 0 v = floor(v(index) / {size})",
+        f"blower lower 0 v = v(index) - {size} * v(upper)",
+        f"bturn  turn  0 v = v(lower) + ({size - 1} - 2 * v(lower)) * (v(upper) - 2 * floor(v(upper) / 2))",
+    ]
+    for bit in range(variant.nb):
+        level = bit_of("turn", bit)
+        if bit + 1 < variant.nb:
+            level = xor(level, bit_of("turn", bit + 1))
+        lines.append(f"ba{bit} a{bit} 0 v = {{vlogic}} * ({level})")
+    for bit in range(variant.nb, variant.bits):
+        lines.append(f"ba{bit} a{bit} 0 v = {{vlogic}} * ({bit_of('upper', bit - variant.nb)})")
+    return "\n".join(lines)
+
+
+def in_code_order(variant, sweep, result):
+    """Control lines that copy vector sweep, in sweep order, into result in code order."""
+    return "\n".join([
+        f"compose sweep_code values {' '.join(str(code) for code in sweep_codes(variant))}",
+        f"let {result} = vector({variant.codes})",
+        "let point = 0",
+        f"while point lt {variant.codes}",
+        "  let position = sweep_code[point]",
+        f"  let {result}[position] = {sweep}[point]",
+        "  let point = point + 1",
+        "end",
+    ])
+
+
+# The selection sweep takes the settings in Gray order, so that one trim
+# shifter flips at each step. Where three flip together (setting 3 to 4) the
+# Newton run can land on a root with out near -1 V.
+GRAY = tuple(index ^ (index >> 1) for index in range(2 ** TRIM_BITS))
+
+
+def trim_bits():
+    lines = []
+    for bit in range(TRIM_BITS):
+        level = bit_of("sel", bit)
+        if bit + 1 < TRIM_BITS:
+            upper = bit_of("sel", bit + 1)
+            level = f"({level}) + ({upper}) - 2 * ({level}) * ({upper})"
+        lines.append(f"bs{bit} s{bit} 0 v = {{vlogic}} * ({level})")
+    return "\n".join(lines)
+
+
+def buffers(variant):
+    """Every input of the block driven through a kit buffer on vlogic."""
+    lines = [section("input buffers").lstrip("\n")]
+    for bit in range(variant.bits):
+        lines.append(f"xbuf{bit} a{bit} vss vss vlogic vlogic b{bit} sky130_fd_sc_hd__buf_1")
+    for bit in range(TRIM_BITS):
+        lines.append(f"xtrimbuf{bit} s{bit} vss vss vlogic vlogic trim{bit} sky130_fd_sc_hd__buf_1")
+    return "\n".join(lines)
+
+
+NEWTON = """
+* A point whose Newton run stops at the default 50 iterations falls back on
+* gmin stepping, which can leave the branch that the sweep follows. The latch
+* of each level shifter can take more than that where it flips.
+.option itl2=400
+
+* Without a floor on every node, a Newton iterate overflows the field term of
+* a stripe in some mismatch samples (samples 1, 10 and 22 of gouldr_dac8 at
+* tt) and the run falls back on a cold start. A 1 TOhm shunt on every node
+* is enough, and it moves the output by under 1e-4 LSB.
+.option rshunt=1e12
+
+* Rout is the difference of two sweeps, 10 mV apart, so the default reltol
+* of 1e-3 lets a code where many switches flip read 100 Ohm off.
+.option reltol=1e-5"""
+
+
+# ============================================================================
+# Transient path
+# ============================================================================
+
+def staircase(levels, periods):
+    """PWL points that rise from -10 to the first level over RISE_NS and then hold each level periods holds."""
+    span = periods * HOLD_NS
+    points = [f"0 -{RAMP_POINTS}", f"{RISE_NS}n {levels[0]}"]
+    for number in range(1, len(levels)):
+        edge = RISE_NS + number * span
+        points.append(f"{edge}n {levels[number - 1]} {edge + EDGE_NS}n {levels[number]}")
+    return points
+
+
+def staircase_ns(count, periods):
+    return RISE_NS + count * periods * HOLD_NS
+
+
+def staircase_source():
+    """The deck parameter that turns the code staircase on, 0 in every dc analysis."""
+    return "\n".join([
+        "* The code staircase of the transient path is a function of time, scaled",
+        "* by a parameter that stays 0 until that path sets it (alterparam, then",
+        "* reset), so every dc analysis sees the sweep point alone. A source with a",
+        "* transient function is avoided because its presence lets a dc sweep run",
+        "* on past a point without a solution.",
+        ".param staircase = 0",
+    ])
+
+
+def test_pulse():
+    """Test current in the second hold of every pair of holds."""
+    return (f"0 {TEST_CURRENT} {RISE_NS + HOLD_NS}n {EDGE_NS}n {EDGE_NS}n"
+            f" {HOLD_NS - EDGE_NS}n {2 * HOLD_NS}n")
+
+
+def transient_switch(bench):
+    """Control lines that set the flag transient where vref reaches TRANSIENT_VREF."""
+    return "\n".join([
+        "* path",
+        "* The dc sweeps are voided at ff, so above a vref of 3.4 V the bench sweeps",
+        "* in transients that start from rest.",
+        *require(bench, "const.vref_level gt 0", "vref_level cannot be read"),
+        "let transient = 0",
+        f"let transient = const.vref_level ge {TRANSIENT_VREF}",
+    ])
+
+
+def run_transient(bench, what, stop):
+    """A transient from rest on a 1 ns grid, voided when it stops short."""
+    return [
+        "* The reltol of the dc sweeps would hold the steps far below the cap. At",
+        "* 1e-3 every code reads within 1e-4 LSB of a dc sweep at a reltol of 1e-7.",
+        "option reltol=1e-3",
+        f"tran {STEP_NS}n {stop}n 0 {STEP_NS}n uic",
+        *require(bench, f"time[length(time) - 1] ge {stop}n - 1p", f"the {what} transient stopped short"),
+        "linearize v(out) v(vref) bvref#branch",
+        *require(bench, f"length(time) gt {stop - READ_NS}", f"the {what} transient stopped short"),
+    ]
+
+
+def code_transient(bench, variant, periods, test=False):
+    """The code staircase from rest at the chosen setting, one step every periods holds."""
+    stop, span = staircase_ns(variant.codes, periods), periods * HOLD_NS
+    lines = [
+        "alterparam staircase = 1",
+        "reset",
+        f"alter @vcode[pwl] = [ 0 -{RAMP_POINTS} {RISE_NS}n 0 ]",
+        "alter vsel dc = $trim_index",
+        "* The code steps halfway through each edge of a pulse on vsel that keeps",
+        "* the setting. The pulse's edges are time points of the transient, so the",
+        "* step is taken with short time steps and the latches' flips are resolved.",
+        f"alter @vsel[pulse] = [ $trim_index $trim_index {RISE_NS + span}n {EDGE_NS}n {EDGE_NS}n"
+        f" {span - 2 * EDGE_NS}n {span}n ]",
+    ]
+    if test:
+        lines.append(f"alter @itest[pulse] = [ {test_pulse()} ]")
+    return lines + run_transient(bench, "code", stop)
+
+
+def read_levels(count, periods, body):
+    """A loop over the levels of a staircase, with first and second at the ends of its first two holds."""
+    return [
+        "let point = 0",
+        f"while point lt {count}",
+        f"  let first  = {RISE_NS + HOLD_NS - READ_NS} + point * {periods * HOLD_NS}",
+        f"  let second = first + {HOLD_NS}",
+        *body,
+        "  let point = point + 1",
+        "end",
+    ]
+
+
+# ============================================================================
+# Control pieces
+# ============================================================================
+
+def select_trim(variant, bench, hold=None, held=None, transient=False, quiet=(), restore=True):
+    """Control lines that choose the trim setting and leave vsel on it.
+
+    hold gives the line that puts the code at mid-scale before the two dc
+    selection sweeps, and held the value that the transient selection holds
+    on vcode, when the bench steps the code with vcode. With transient, the
+    selection is a transient wherever transient_switch() sets its flag, with
+    the sources in quiet at 0 V. With restore the circuit is then read again,
+    which undoes the selection's changes to its sources.
+    """
+    notes = [
+        "* trim setting",
+        "* Each setting's Rout at mid-scale is the rise of out for the test current.",
+        "* The settings are taken in Gray order. The nearest to 1 kOhm is chosen,",
+        "* and of two at the same distance the lower setting.",
+    ]
+    if not transient:
+        return "\n".join(notes + [dc_selection(variant, bench, hold), trim_rule(variant, bench)])
+    lines = notes + [
+        "if transient",
+        transient_selection(variant, bench, held, quiet),
+        "else",
+        dc_selection(variant, bench, hold),
+        "end",
+        trim_rule(variant, bench),
+    ]
+    if restore:
+        lines += ["if transient", "reset", "alter vsel dc = $trim_index", "end"]
+    return "\n".join(lines)
+
+
+def dc_selection(variant, bench, hold):
+    """Two warm sweeps over the settings, without and with the test current."""
+    settings = variant.settings
+    points = RAMP_POINTS + settings
+    last = points - 1
+    lines = [hold] if hold else []
+    lines += [
+        f"dc vsel -{RAMP_POINTS} {settings - 1} 1",
+        f"if length(v(out)) ne {points}",
+        f"  echo Error: {bench}: the first trim sweep stopped short",
+        "  quit 1",
+        "end",
+        f"let trim_base = v(out)[{RAMP_POINTS},{last}]",
+        "set trim_plot = $curplot",
+        f"alter itest dc = {TEST_CURRENT}",
+        f"dc vsel -{RAMP_POINTS} {settings - 1} 1",
+        f"if length(v(out)) ne {points}",
+        f"  echo Error: {bench}: the second trim sweep stopped short",
+        "  quit 1",
+        "end",
+        f"let trim_moved = v(out)[{RAMP_POINTS},{last}]",
+        "alter itest dc = 0",
+        "let iref = -bvref#branch",
+        f"let iref_codes = iref[{RAMP_POINTS},{last}]",
+        f"let trim_top = v(vref)[{RAMP_POINTS}]",
+        "let trim_base = {$trim_plot}.trim_base",
+    ]
+    return "\n".join(lines)
+
+
+def transient_selection(variant, bench, held, quiet=()):
+    """One transient from rest that holds each setting twice, the second time with the test current."""
+    settings = variant.settings
+    stop = staircase_ns(settings, 2)
+    lines = [f"alter @vcode[pwl] = [ 0 {held} ]"] if held is not None else []
+    lines += [f"alter @{name}[pwl] = [ 0 0 ]" for name in quiet]
+    lines += [
+        f"alter @vsel[pwl] = [ {' '.join(staircase(list(range(settings)), 2))} ]",
+        f"alter @itest[pulse] = [ {test_pulse()} ]",
+        *run_transient(bench, "trim", stop),
+        f"let trim_base  = vector({settings})",
+        f"let trim_moved = vector({settings})",
+        f"let iref_codes = vector({2 * settings})",
+        *read_levels(settings, 2, [
+            "  let trim_base[point]  = v(out)[first]",
+            "  let trim_moved[point] = v(out)[second]",
+            "  let iref_codes[point] = -bvref#branch[first]",
+            f"  let slot = point + {settings}",
+            "  let iref_codes[slot]  = -bvref#branch[second]",
+        ]),
+        f"let trim_top = v(vref)[{stop - READ_NS}]",
+    ]
+    return "\n".join(lines)
+
+
+def trim_rule(variant, bench):
+    """The rule over trim_base and trim_moved, in Gray order, leaving vsel on the chosen setting."""
+    settings = variant.settings
+    return "\n".join([
+        f"let trim_lsb = trim_top / {variant.codes}",
+        "let trim_low = vecmin(trim_base)",
+        rails_guard(bench, "trim_low", "vecmax(trim_moved)", "trim_lsb", comment=False, top="trim_top"),
+        current_guard(bench, comment=False),
+        f"let trim_rout = (trim_moved - trim_base) / {TEST_CURRENT}",
+        "if not (vecmin(trim_rout) gt 0)",
+        f"  echo Error: {bench}: a trim setting gives no positive output resistance",
+        "  quit 1",
+        "end",
+        f"compose trim_order values {' '.join(str(code) for code in GRAY)}",
+        "let trim_step = 0",
+        "let trim_setting = trim_order[0]",
+        f"let trim_distance = abs(trim_rout[0] - {TRIM_TARGET})",
+        "let step = 1",
+        f"while step lt {settings}",
+        f"  let distance = abs(trim_rout[step] - {TRIM_TARGET})",
+        "  let nearer = (distance lt trim_distance)",
+        "  let lower = (distance eq trim_distance) and (trim_order[step] lt trim_setting)",
+        "  let better = nearer or lower",
+        "  if better",
+        "    let trim_step = step",
+        "    let trim_setting = trim_order[step]",
+        "    let trim_distance = distance",
+        "  end",
+        "  let step = step + 1",
+        "end",
+        "let trim_rout_ohm = trim_rout[trim_step]",
+        "set trim_setting = $&trim_setting",
+        "set trim_rout_ohm = $&trim_rout_ohm",
+        "set trim_index = $&trim_step",
+        "alter vsel dc = $trim_index",
+    ])
+
+
+def print_trim():
+    """The chosen setting, printed with the bench's own figures."""
+    return "echo trim_setting = $trim_setting\necho trim_rout_ohm = $trim_rout_ohm"
+
+
+# The condition of an if in ngspice's control language is read wrongly when it
+# holds an indexed vector such as v(vref)[10] beside an or, so every guard sets
+# a vector with let and tests that.
+
+def void(bench, message):
+    """Lines that end an if block by voiding the run."""
+    return [f"  echo Error: {bench}: {message}", "  quit 1", "end"]
+
+
+def require(bench, condition, message):
+    """Void the run unless condition holds.
+
+    An if on an expression that cannot be evaluated is false, and an if line
+    that holds v() loses the spaces inside its brackets, so the condition is
+    read into a flag that starts at 0.
+    """
+    return ["let good = 0", f"let good = {condition}", "if good eq 0", *void(bench, message)]
+
+
+def rails_guard(bench, low, high, lsb, comment=True, top=f"v(vref)[{RAMP_POINTS}]"):
+    """Void the run when out leaves the rails by more than one LSB."""
+    notes = [
+        "* rails",
+        "* The block is a passive network between vss and vref, so a point more than",
+        "* one LSB outside them is a false root of the solver, not a figure. The kit's",
+        "* stripe model turns negative far outside the rails, which gives such roots.",
+    ]
+    return "\n".join((notes if comment else []) + require(
+        bench, f"({low} ge -{lsb}) and ({high} le {top} + {lsb})",
+        "the output leaves the rails at some code"))
+
+
+def current_guard(bench, first=None, last=None, comment=True):
+    """Void the run when the current from vref leaves 0 to 3 mA.
+
+    Without first and last, iref_codes must already hold the current at each point.
+    """
+    notes = [
+        "* vref current",
+        "* A false root of two stripes past the pole can keep out inside the rails",
+        "* while tens of mA circulate, so a current from vref outside 0 to 3 mA",
+        "* (the network draws at most 1.9 mA, at ff) voids the run too.",
+    ]
+    taken = [] if first is None else ["let iref = -bvref#branch", f"let iref_codes = iref[{first},{last}]"]
+    return "\n".join((notes if comment else []) + taken + require(
+        bench, "(vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m)",
+        "the current from vref leaves 0 to 3 mA at some code"))
