@@ -300,6 +300,14 @@ a reltol of 1e-3, which gave the same reads as 1e-5 in about 60 % of the time
 points, because every read comes after tens of steps from a settled point.
 The guards, the rule and the printed figures are those of the dc path.
 
+The same staircase serves where a dc run leaves its branch at a lower VREF.
+When the trim sweeps or the code sweeps of a dc run end with ``out`` more
+than one LSB outside the rails, the current from ``vref`` outside 0 to 3 mA
+or an Rout that is not positive, the bench notes it and runs the transient
+path instead, and that path's result goes through the same guards. This
+measures gouldr_dac8 sample 7 and gouldr_dac6 sample 20 at tt, whose trim
+sweeps landed on false roots, at the cost of one transient path each.
+
 With the transient path forced at tt, gouldr_dac8 gave INL 3.27705e-2 LSB
 against 3.27723e-2 LSB from the dc path, every code within 7.7e-5 LSB of a dc
 sweep at a reltol of 1e-7, and Rout within 0.102 Ohm of that sweep at every

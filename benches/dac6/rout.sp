@@ -102,6 +102,38 @@ let transient = const.vref_level ge 3.4
 * Each setting's Rout at mid-scale is the rise of out for the test current.
 * The settings are taken in Gray order. The nearest to 1 kOhm is chosen,
 * and of two at the same distance the lower setting.
+if transient eq 0
+alter vcode dc = 32
+dc vsel -10 7 1
+if length(v(out)) ne 18
+  echo Error: rout: the first trim sweep stopped short
+  quit 1
+end
+let trim_base = v(out)[10,17]
+set trim_plot = $curplot
+alter itest dc = 10u
+dc vsel -10 7 1
+if length(v(out)) ne 18
+  echo Error: rout: the second trim sweep stopped short
+  quit 1
+end
+let trim_moved = v(out)[10,17]
+alter itest dc = 0
+let iref = -bvref#branch
+let iref_codes = iref[10,17]
+let trim_top = v(vref)[10]
+let trim_base = {$trim_plot}.trim_base
+* branch check
+* A dc sweep that lands on a false root of the stripe model runs again as
+* the transient staircase from rest (dac8 sample 7 and dac6 sample 20).
+let branch_lsb = trim_top / 64
+let branch_ok = 0
+let branch_ok = (vecmin(trim_base) ge -branch_lsb) and (vecmax(trim_moved) le trim_top + branch_lsb) and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m) and (vecmin(trim_moved - trim_base) gt 0)
+if branch_ok eq 0
+  echo note: rout: the dc trim sweeps left the branch and the transient staircase runs instead
+  let transient = 1
+end
+end
 if transient
 alter @vcode[pwl] = [ 0 32 ]
 alter @vsel[pwl] = [ 0 -10 200n 0 280n 0 281n 1 360n 1 361n 2 440n 2 441n 3 520n 3 521n 4 600n 4 601n 5 680n 5 681n 6 760n 6 761n 7 ]
@@ -138,27 +170,6 @@ while point lt 8
   let point = point + 1
 end
 let trim_top = v(vref)[838]
-else
-alter vcode dc = 32
-dc vsel -10 7 1
-if length(v(out)) ne 18
-  echo Error: rout: the first trim sweep stopped short
-  quit 1
-end
-let trim_base = v(out)[10,17]
-set trim_plot = $curplot
-alter itest dc = 10u
-dc vsel -10 7 1
-if length(v(out)) ne 18
-  echo Error: rout: the second trim sweep stopped short
-  quit 1
-end
-let trim_moved = v(out)[10,17]
-alter itest dc = 0
-let iref = -bvref#branch
-let iref_codes = iref[10,17]
-let trim_top = v(vref)[10]
-let trim_base = {$trim_plot}.trim_base
 end
 let trim_lsb = trim_top / 64
 let trim_low = vecmin(trim_base)
@@ -203,6 +214,36 @@ set trim_index = $&trim_step
 alter vsel dc = $trim_index
 
 * both sweeps at that setting
+if transient eq 0
+dc vcode -10 63 1
+if length(v(out)) ne 74
+  echo Error: rout: the first sweep stopped short of code 63
+  quit 1
+end
+let base  = v(out)[10,73]
+set base_plot = $curplot
+alter itest dc = 10u
+dc vcode -10 63 1
+if length(v(out)) ne 74
+  echo Error: rout: the second sweep stopped short of code 63
+  quit 1
+end
+let moved = v(out)[10,73]
+let base  = {$base_plot}.base
+let vref_top = v(vref)[10]
+let iref = -bvref#branch
+let iref_codes = iref[10,73]
+* branch check
+* A dc sweep that lands on a false root of the stripe model runs again as
+* the transient staircase from rest (dac8 sample 7 and dac6 sample 20).
+let branch_lsb = vref_top / 64
+let branch_ok = 0
+let branch_ok = (vecmin(base) ge -branch_lsb) and (vecmax(moved) le vref_top + branch_lsb) and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m) and (vecmin(moved - base) gt 0)
+if branch_ok eq 0
+  echo note: rout: the dc code sweeps left the branch and the transient staircase runs instead
+  let transient = 1
+end
+end
 if transient
 alterparam staircase = 1
 reset
@@ -243,25 +284,6 @@ while point lt 64
   let point = point + 1
 end
 let vref_top = v(vref)[5318]
-else
-dc vcode -10 63 1
-if length(v(out)) ne 74
-  echo Error: rout: the first sweep stopped short of code 63
-  quit 1
-end
-let base  = v(out)[10,73]
-set base_plot = $curplot
-alter itest dc = 10u
-dc vcode -10 63 1
-if length(v(out)) ne 74
-  echo Error: rout: the second sweep stopped short of code 63
-  quit 1
-end
-let moved = v(out)[10,73]
-let base  = {$base_plot}.base
-let vref_top = v(vref)[10]
-let iref = -bvref#branch
-let iref_codes = iref[10,73]
 end
 
 let ideal_lsb = vref_top / 64

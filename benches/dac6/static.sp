@@ -100,6 +100,38 @@ let transient = const.vref_level ge 3.4
 * Each setting's Rout at mid-scale is the rise of out for the test current.
 * The settings are taken in Gray order. The nearest to 1 kOhm is chosen,
 * and of two at the same distance the lower setting.
+if transient eq 0
+alter vcode dc = 32
+dc vsel -10 7 1
+if length(v(out)) ne 18
+  echo Error: static: the first trim sweep stopped short
+  quit 1
+end
+let trim_base = v(out)[10,17]
+set trim_plot = $curplot
+alter itest dc = 10u
+dc vsel -10 7 1
+if length(v(out)) ne 18
+  echo Error: static: the second trim sweep stopped short
+  quit 1
+end
+let trim_moved = v(out)[10,17]
+alter itest dc = 0
+let iref = -bvref#branch
+let iref_codes = iref[10,17]
+let trim_top = v(vref)[10]
+let trim_base = {$trim_plot}.trim_base
+* branch check
+* A dc sweep that lands on a false root of the stripe model runs again as
+* the transient staircase from rest (dac8 sample 7 and dac6 sample 20).
+let branch_lsb = trim_top / 64
+let branch_ok = 0
+let branch_ok = (vecmin(trim_base) ge -branch_lsb) and (vecmax(trim_moved) le trim_top + branch_lsb) and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m) and (vecmin(trim_moved - trim_base) gt 0)
+if branch_ok eq 0
+  echo note: static: the dc trim sweeps left the branch and the transient staircase runs instead
+  let transient = 1
+end
+end
 if transient
 alter @vcode[pwl] = [ 0 32 ]
 alter @vsel[pwl] = [ 0 -10 200n 0 280n 0 281n 1 360n 1 361n 2 440n 2 441n 3 520n 3 521n 4 600n 4 601n 5 680n 5 681n 6 760n 6 761n 7 ]
@@ -136,27 +168,6 @@ while point lt 8
   let point = point + 1
 end
 let trim_top = v(vref)[838]
-else
-alter vcode dc = 32
-dc vsel -10 7 1
-if length(v(out)) ne 18
-  echo Error: static: the first trim sweep stopped short
-  quit 1
-end
-let trim_base = v(out)[10,17]
-set trim_plot = $curplot
-alter itest dc = 10u
-dc vsel -10 7 1
-if length(v(out)) ne 18
-  echo Error: static: the second trim sweep stopped short
-  quit 1
-end
-let trim_moved = v(out)[10,17]
-alter itest dc = 0
-let iref = -bvref#branch
-let iref_codes = iref[10,17]
-let trim_top = v(vref)[10]
-let trim_base = {$trim_plot}.trim_base
 end
 let trim_lsb = trim_top / 64
 let trim_low = vecmin(trim_base)
@@ -201,6 +212,28 @@ set trim_index = $&trim_step
 alter vsel dc = $trim_index
 
 * sweep
+if transient eq 0
+dc vcode -10 63 1
+let swept  = v(out)[10,73]
+let points = length(swept)
+if points ne 64
+  echo Error: static: the sweep stopped after $&points of 64 codes
+  quit 1
+end
+let vref_top = v(vref)[10]
+let iref = -bvref#branch
+let iref_codes = iref[10,73]
+* branch check
+* A dc sweep that lands on a false root of the stripe model runs again as
+* the transient staircase from rest (dac8 sample 7 and dac6 sample 20).
+let branch_lsb = vref_top / 64
+let branch_ok = 0
+let branch_ok = (vecmin(swept) ge -branch_lsb) and (vecmax(swept) le vref_top + branch_lsb) and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m) and (1)
+if branch_ok eq 0
+  echo note: static: the dc code sweep left the branch and the transient staircase runs instead
+  let transient = 1
+end
+end
 if transient
 alterparam staircase = 1
 reset
@@ -238,17 +271,6 @@ while point lt 64
   let point = point + 1
 end
 let vref_top = v(vref)[2758]
-else
-dc vcode -10 63 1
-let swept  = v(out)[10,73]
-let points = length(swept)
-if points ne 64
-  echo Error: static: the sweep stopped after $&points of 64 codes
-  quit 1
-end
-let vref_top = v(vref)[10]
-let iref = -bvref#branch
-let iref_codes = iref[10,73]
 end
 
 compose sweep_code values 0 1 3 2 6 7 5 4 8 9 11 10 14 15 13 12 16 17 19 18 22 23 21 20 24 25 27 26 30 31 29 28 32 33 35 34 38 39 37 36 40 41 43 42 46 47 45 44 48 49 51 50 54 55 53 52 56 57 59 58 62 63 61 60

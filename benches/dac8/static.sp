@@ -104,6 +104,38 @@ let transient = const.vref_level ge 3.4
 * Each setting's Rout at mid-scale is the rise of out for the test current.
 * The settings are taken in Gray order. The nearest to 1 kOhm is chosen,
 * and of two at the same distance the lower setting.
+if transient eq 0
+alter vcode dc = 128
+dc vsel -10 7 1
+if length(v(out)) ne 18
+  echo Error: static: the first trim sweep stopped short
+  quit 1
+end
+let trim_base = v(out)[10,17]
+set trim_plot = $curplot
+alter itest dc = 10u
+dc vsel -10 7 1
+if length(v(out)) ne 18
+  echo Error: static: the second trim sweep stopped short
+  quit 1
+end
+let trim_moved = v(out)[10,17]
+alter itest dc = 0
+let iref = -bvref#branch
+let iref_codes = iref[10,17]
+let trim_top = v(vref)[10]
+let trim_base = {$trim_plot}.trim_base
+* branch check
+* A dc sweep that lands on a false root of the stripe model runs again as
+* the transient staircase from rest (dac8 sample 7 and dac6 sample 20).
+let branch_lsb = trim_top / 256
+let branch_ok = 0
+let branch_ok = (vecmin(trim_base) ge -branch_lsb) and (vecmax(trim_moved) le trim_top + branch_lsb) and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m) and (vecmin(trim_moved - trim_base) gt 0)
+if branch_ok eq 0
+  echo note: static: the dc trim sweeps left the branch and the transient staircase runs instead
+  let transient = 1
+end
+end
 if transient
 alter @vcode[pwl] = [ 0 128 ]
 alter @vsel[pwl] = [ 0 -10 200n 0 280n 0 281n 1 360n 1 361n 2 440n 2 441n 3 520n 3 521n 4 600n 4 601n 5 680n 5 681n 6 760n 6 761n 7 ]
@@ -140,27 +172,6 @@ while point lt 8
   let point = point + 1
 end
 let trim_top = v(vref)[838]
-else
-alter vcode dc = 128
-dc vsel -10 7 1
-if length(v(out)) ne 18
-  echo Error: static: the first trim sweep stopped short
-  quit 1
-end
-let trim_base = v(out)[10,17]
-set trim_plot = $curplot
-alter itest dc = 10u
-dc vsel -10 7 1
-if length(v(out)) ne 18
-  echo Error: static: the second trim sweep stopped short
-  quit 1
-end
-let trim_moved = v(out)[10,17]
-alter itest dc = 0
-let iref = -bvref#branch
-let iref_codes = iref[10,17]
-let trim_top = v(vref)[10]
-let trim_base = {$trim_plot}.trim_base
 end
 let trim_lsb = trim_top / 256
 let trim_low = vecmin(trim_base)
@@ -205,6 +216,28 @@ set trim_index = $&trim_step
 alter vsel dc = $trim_index
 
 * sweep
+if transient eq 0
+dc vcode -10 255 1
+let swept  = v(out)[10,265]
+let points = length(swept)
+if points ne 256
+  echo Error: static: the sweep stopped after $&points of 256 codes
+  quit 1
+end
+let vref_top = v(vref)[10]
+let iref = -bvref#branch
+let iref_codes = iref[10,265]
+* branch check
+* A dc sweep that lands on a false root of the stripe model runs again as
+* the transient staircase from rest (dac8 sample 7 and dac6 sample 20).
+let branch_lsb = vref_top / 256
+let branch_ok = 0
+let branch_ok = (vecmin(swept) ge -branch_lsb) and (vecmax(swept) le vref_top + branch_lsb) and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m) and (1)
+if branch_ok eq 0
+  echo note: static: the dc code sweep left the branch and the transient staircase runs instead
+  let transient = 1
+end
+end
 if transient
 alterparam staircase = 1
 reset
@@ -242,17 +275,6 @@ while point lt 256
   let point = point + 1
 end
 let vref_top = v(vref)[10438]
-else
-dc vcode -10 255 1
-let swept  = v(out)[10,265]
-let points = length(swept)
-if points ne 256
-  echo Error: static: the sweep stopped after $&points of 256 codes
-  quit 1
-end
-let vref_top = v(vref)[10]
-let iref = -bvref#branch
-let iref_codes = iref[10,265]
 end
 
 compose sweep_code values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 24 25 27 26 30 31 29 28 20 21 23 22 18 19 17 16 32 33 35 34 38 39 37 36 44 45 47 46 42 43 41 40 56 57 59 58 62 63 61 60 52 53 55 54 50 51 49 48 64 65 67 66 70 71 69 68 76 77 79 78 74 75 73 72 88 89 91 90 94 95 93 92 84 85 87 86 82 83 81 80 96 97 99 98 102 103 101 100 108 109 111 110 106 107 105 104 120 121 123 122 126 127 125 124 116 117 119 118 114 115 113 112 128 129 131 130 134 135 133 132 140 141 143 142 138 139 137 136 152 153 155 154 158 159 157 156 148 149 151 150 146 147 145 144 160 161 163 162 166 167 165 164 172 173 175 174 170 171 169 168 184 185 187 186 190 191 189 188 180 181 183 182 178 179 177 176 192 193 195 194 198 199 197 196 204 205 207 206 202 203 201 200 216 217 219 218 222 223 221 220 212 213 215 214 210 211 209 208 224 225 227 226 230 231 229 228 236 237 239 238 234 235 233 232 248 249 251 250 254 255 253 252 244 245 247 246 242 243 241 240

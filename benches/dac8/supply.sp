@@ -95,6 +95,37 @@ let transient = const.vref_level ge 3.4
 * Each setting's Rout at mid-scale is the rise of out for the test current.
 * The settings are taken in Gray order. The nearest to 1 kOhm is chosen,
 * and of two at the same distance the lower setting.
+if transient eq 0
+dc vsel -10 7 1
+if length(v(out)) ne 18
+  echo Error: supply: the first trim sweep stopped short
+  quit 1
+end
+let trim_base = v(out)[10,17]
+set trim_plot = $curplot
+alter itest dc = 10u
+dc vsel -10 7 1
+if length(v(out)) ne 18
+  echo Error: supply: the second trim sweep stopped short
+  quit 1
+end
+let trim_moved = v(out)[10,17]
+alter itest dc = 0
+let iref = -bvref#branch
+let iref_codes = iref[10,17]
+let trim_top = v(vref)[10]
+let trim_base = {$trim_plot}.trim_base
+* branch check
+* A dc sweep that lands on a false root of the stripe model runs again as
+* the transient staircase from rest (dac8 sample 7 and dac6 sample 20).
+let branch_lsb = trim_top / 256
+let branch_ok = 0
+let branch_ok = (vecmin(trim_base) ge -branch_lsb) and (vecmax(trim_moved) le trim_top + branch_lsb) and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m) and (vecmin(trim_moved - trim_base) gt 0)
+if branch_ok eq 0
+  echo note: supply: the dc trim sweeps left the branch and the transient staircase runs instead
+  let transient = 1
+end
+end
 if transient
 alter @vsel[pwl] = [ 0 -10 200n 0 280n 0 281n 1 360n 1 361n 2 440n 2 441n 3 520n 3 521n 4 600n 4 601n 5 680n 5 681n 6 760n 6 761n 7 ]
 alter @itest[pulse] = [ 0 10u 240n 1n 1n 39n 80n ]
@@ -130,26 +161,6 @@ while point lt 8
   let point = point + 1
 end
 let trim_top = v(vref)[838]
-else
-dc vsel -10 7 1
-if length(v(out)) ne 18
-  echo Error: supply: the first trim sweep stopped short
-  quit 1
-end
-let trim_base = v(out)[10,17]
-set trim_plot = $curplot
-alter itest dc = 10u
-dc vsel -10 7 1
-if length(v(out)) ne 18
-  echo Error: supply: the second trim sweep stopped short
-  quit 1
-end
-let trim_moved = v(out)[10,17]
-alter itest dc = 0
-let iref = -bvref#branch
-let iref_codes = iref[10,17]
-let trim_top = v(vref)[10]
-let trim_base = {$trim_plot}.trim_base
 end
 let trim_lsb = trim_top / 256
 let trim_low = vecmin(trim_base)

@@ -344,16 +344,41 @@ def select_trim(variant, bench, hold=None, held=None, transient=False, quiet=(),
     if not transient:
         return "\n".join(notes + [dc_selection(variant, bench, hold), trim_rule(variant, bench)])
     lines = notes + [
+        "if transient eq 0",
+        dc_selection(variant, bench, hold),
+        fallback(bench, variant, "vecmin(trim_base)", "vecmax(trim_moved)", "trim_top",
+                 "vecmin(trim_moved - trim_base) gt 0", "trim sweeps"),
+        "end",
         "if transient",
         transient_selection(variant, bench, held, quiet),
-        "else",
-        dc_selection(variant, bench, hold),
         "end",
         trim_rule(variant, bench),
     ]
     if restore:
         lines += ["if transient", "reset", "alter vsel dc = $trim_index", "end"]
     return "\n".join(lines)
+
+
+def fallback(bench, variant, low, high, top, positive, what):
+    """Lines that turn to the transient path when a dc sweep has left its branch.
+
+    The run is not voided here, because the transient path starts from rest
+    and its own result goes through the same guards afterwards.
+    """
+    return "\n".join([
+        "* branch check",
+        "* A dc sweep that lands on a false root of the stripe model runs again as",
+        "* the transient staircase from rest (dac8 sample 7 and dac6 sample 20).",
+        f"let branch_lsb = {top} / {variant.codes}",
+        "let branch_ok = 0",
+        f"let branch_ok = ({low} ge -branch_lsb) and ({high} le {top} + branch_lsb)"
+        " and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m)"
+        f" and ({positive})",
+        "if branch_ok eq 0",
+        f"  echo note: {bench}: the dc {what} left the branch and the transient staircase runs instead",
+        "  let transient = 1",
+        "end",
+    ])
 
 
 def dc_selection(variant, bench, hold):

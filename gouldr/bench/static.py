@@ -2,7 +2,7 @@
 # static.py : static transfer function bench
 # ----------------------------------------------------------------------------
 
-from .common import (in_code_order, print_trim, sweep_index, NEWTON, RAMP_POINTS, READ_NS, buffers, code_bits, current_guard, dut,
+from .common import (fallback, in_code_order, print_trim, sweep_index, NEWTON, RAMP_POINTS, READ_NS, buffers, code_bits, current_guard, dut,
                      rails_guard, read_levels, reference, code_transient, select_trim, staircase_ns, staircase_source,
                      supplies, title, transient_switch, trim_bits)
 
@@ -49,16 +49,7 @@ def deck(variant):
                     held=sweep_index(variant, variant.mid), transient=True, restore=False),
         "",
         "* sweep",
-        "if transient",
-        *code_transient("static", variant, 1),
-        f"let swept      = vector({variant.codes})",
-        f"let iref_codes = vector({variant.codes})",
-        *read_levels(variant.codes, 1, [
-            "  let swept[point]      = v(out)[first]",
-            "  let iref_codes[point] = -bvref#branch[first]",
-        ]),
-        f"let vref_top = v(vref)[{stop - READ_NS}]",
-        "else",
+        "if transient eq 0",
         f"dc vcode -{RAMP_POINTS} {last} 1",
         f"let swept  = v(out)[{first},{final}]",
         "let points = length(swept)",
@@ -69,6 +60,17 @@ def deck(variant):
         f"let vref_top = v(vref)[{RAMP_POINTS}]",
         "let iref = -bvref#branch",
         f"let iref_codes = iref[{first},{final}]",
+        fallback("static", variant, "vecmin(swept)", "vecmax(swept)", "vref_top", "1", "code sweep"),
+        "end",
+        "if transient",
+        *code_transient("static", variant, 1),
+        f"let swept      = vector({variant.codes})",
+        f"let iref_codes = vector({variant.codes})",
+        *read_levels(variant.codes, 1, [
+            "  let swept[point]      = v(out)[first]",
+            "  let iref_codes[point] = -bvref#branch[first]",
+        ]),
+        f"let vref_top = v(vref)[{stop - READ_NS}]",
         "end",
         "",
         in_code_order(variant, "swept", "vout"),
