@@ -128,12 +128,12 @@ def predict(design, corner_name, swap=False, given=None, setting=None):
                                sizing.conditions(corner))
     network_ohm = model.output_resistance(net, solution.path_ohm, solution.link_ohm)
     curve = trim.gate_curves(given.corners)[corner_name]
-    stripe = design.trim
-    scale = trim.corner_scale(given.facts, stripe.stripe_width_um, stripe.stripe_length_um,
+    output_trim = design.trim
+    scale = trim.corner_scale(given.facts, output_trim.stripe_width_um, output_trim.stripe_length_um,
                               given.corners)[corner_name]
     if setting is None:
-        setting = trim.chosen_setting(stripe, curve, scale, network_ohm, solution.vout)
-    rout = trim.trimmed_rout(stripe, curve, scale, network_ohm, solution.vout, setting)
+        setting = trim.chosen_setting(output_trim, curve, scale, network_ohm, solution.vout)
+    rout = trim.trimmed_rout(output_trim, curve, scale, network_ohm, solution.vout, setting)
     return Prediction(solution.vout, np.asarray(rout, dtype=float), setting)
 
 

@@ -176,12 +176,6 @@ def gate_switch(width_um):
     return Switch(count, snap(width_um / count), GATE_LENGTH_UM)
 
 
-def gate_um(design):
-    """Total NMOS and PMOS width of the three gates."""
-    total = 2 ** design.bits - 1
-    return total * design.nmos.width_um, total * design.pmos.width_um
-
-
 def trim_ohm(stripe_ohm, fixed, branch_siemens, setting, bits=BITS, multiple=1):
     """Rtrim over the output range for one setting; branch_siemens holds gate 0.
 

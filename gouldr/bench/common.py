@@ -372,7 +372,7 @@ def fallback(bench, variant, low, high, top, positive, what):
         f"let branch_lsb = {top} / {variant.codes}",
         "let branch_ok = 0",
         f"let branch_ok = ({low} ge -branch_lsb) and ({high} le {top} + branch_lsb)"
-        " and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m)"
+        f" and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le {VREF_MAX_MA}m)"
         f" and ({positive})",
         "if branch_ok eq 0",
         f"  echo note: {bench}: the dc {what} left the branch and the transient staircase runs instead",
@@ -524,5 +524,5 @@ def current_guard(bench, first=None, last=None, comment=True):
     ]
     taken = [] if first is None else ["let iref = -bvref#branch", f"let iref_codes = iref[{first},{last}]"]
     return "\n".join((notes if comment else []) + taken + require(
-        bench, "(vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m)",
+        bench, f"(vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le {VREF_MAX_MA}m)",
         "the current from vref leaves 0 to 3 mA at some code"))
