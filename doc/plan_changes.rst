@@ -450,3 +450,29 @@ becomes 0 to 3 mA. The settling estimate of the tool adds Rtrim in series
 and the gate capacitance on ``out`` and the trim stripes' capacitance on
 ``core``. With the gates on ``out``, the plan's limit of 0.25 pF on ``out``
 gives way to the settling row itself.
+
+5.3 Rout study
+--------------
+
+The rout study has made two attempts on the schematic. The first, untrimmed,
+missed both Rout rows as section 3 of the plan expects. The second, with the
+series trim at the setting that the rule picks, meets both at every corner.
+The following figures come from the sign-off runs named in the last column.
+
+==========  =======  ========  ==================  ==================  =================  ==================
+Attempt     Variant  Setting   tt (Ohm)            ss (Ohm)            ff (Ohm)           Run
+==========  =======  ========  ==================  ==================  =================  ==================
+Untrimmed   dac8     none      999.0 to 1000.3     1149.8 to 1151.5    848.1 to 849.4     CI of issue 6,
+                                                                       (run voided)       c17867f
+Trimmed     dac8     2, 7, 0   968.6 to 1006.2     973.4 to 1035.9     964.7 to 966.4     CI of issue 7,
+                                                                                          49a9ca3
+Trimmed     dac6     2, 7, 0   968.9 to 1006.2     973.7 to 1035.8     964.8 to 966.4     CI of issue 7,
+                                                                                          49a9ca3
+==========  =======  ========  ==================  ==================  =================  ==================
+
+Over the 40 mismatch samples at tt the rule picked setting 2 in every
+sample of gouldr_dac8, and Rout lay within 967.4 to 1008.3 Ohm at every code
+(``signoff sim signoff/dac8.toml rout --schematic --samples 40 --at
+cload=2p`` at 3da9165, with samples 9 and 30 run again by hand with the
+fallback of section 4.4 at 49a9ca3). Both end points lie within 0.0025 LSB of
+section 3's transfer function at every corner at the chosen setting.
