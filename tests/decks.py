@@ -38,7 +38,9 @@ def kit_lines(corner):
     for path in (lib, cells):
         if not path.is_file():
             raise DeckError(f"{path} not found")
-    return [f".lib {lib} {corner}", f".include {cells}"]
+    # a mismatch corner draws its samples from a fixed seed, as the sign-off does
+    seed = [".option seed=1"] if corner.endswith("_mm") else []
+    return [f".lib {lib} {corner}", *seed, f".include {cells}"]
 
 
 def run_deck(deck, cells, workdir, params, corner=None, timeout=300):

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from gouldr import bench
-from gouldr.bench.common import VARIANTS, sweep_codes
+from gouldr.bench.common import VARIANTS, every_code, sweep_codes
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = bench.decks()
@@ -50,12 +50,30 @@ def test_sweep_order_flips_few_shifters_per_step(variant):
 
 
 @pytest.mark.parametrize("variant", VARIANTS, ids=lambda variant: variant.name)
-def test_code_table_is_the_sweep_order(variant):
-    text = DECKS[f"{variant.name}/static.sp"]
-    table = re.search(r"^bword\s+word\s+0 v = pwl\(v\(index\), (.*)\)$", text, re.M).group(1)
-    values = [int(value) for value in table.split(", ")]
-    assert values[0::2] == list(range(len(sweep_codes(variant))))
-    assert values[1::2] == sweep_codes(variant)
+def test_every_code_order_flips_one_shifter_per_step(variant):
+    codes = every_code(variant)
+    mask = 2 ** variant.nb - 1
+    assert sorted(codes) == list(range(variant.codes)) and codes[0] == 0
+    for before, after in zip(codes, codes[1:]):
+        lower = bin((before ^ after) & mask).count("1")
+        upper = abs((after >> variant.nb) - (before >> variant.nb))
+        assert (lower, upper) in {(1, 0), (0, 1)}, (before, after)
+
+
+def table(text, source, node):
+    found = re.search(rf"^{source}\s+{node}\s+0 v = pwl\(v\(index\), (.*)\)$", text, re.M)
+    values = [int(value) for value in found.group(1).split(", ")]
+    assert values[0::2] == list(range(len(values) // 2))
+    return values[1::2]
+
+
+@pytest.mark.parametrize("variant", VARIANTS, ids=lambda variant: variant.name)
+def test_code_tables_are_the_sweep_orders(variant):
+    static = DECKS[f"{variant.name}/static.sp"]
+    assert table(static, "bevery", "every") == every_code(variant)
+    assert table(static, "bmeasured", "measured") == sweep_codes(variant)
+    assert re.search(r"^bword\s+word\s+0 v = \{MC_MM_SWITCH\} > 0.5 \? v\(measured\) : v\(every\)$", static, re.M)
+    assert table(DECKS[f"{variant.name}/rout.sp"], "bword", "word") == sweep_codes(variant)
 
 
 # ============================================================================

@@ -11,7 +11,7 @@ import pytest
 
 import decks
 from decks import DeckError, figure, read_figures, run_deck
-from test_static_deck import NOTHING_PLANTED
+from test_static_deck import CORNER, NOTHING_PLANTED, SAMPLE, paths
 from test_supply_deck import TONE_HZ, rejection
 from test_trim_rule import settings
 
@@ -36,9 +36,9 @@ def logs(monkeypatch):
     return captured
 
 
-def run_bench(bench, variant, cell, folder, **extra):
+def run_bench(bench, variant, cell, folder, corner="tt", **extra):
     params = {"vdd": VREF, "vlogic": 1.8, "cload": "2p", "dnl_limit": 0.5} | extra
-    return run_deck(ROOT / "benches" / variant / f"{bench}.sp", [CASES / cell], folder, params, corner="tt")
+    return run_deck(ROOT / "benches" / variant / f"{bench}.sp", [CASES / cell], folder, params, corner=corner)
 
 
 def assert_transient(logs):
@@ -127,11 +127,11 @@ def test_step_bench_selects_in_a_transient(tmp_path, logs):
 # Runs that must be void
 # ============================================================================
 
-@pytest.mark.xfail(strict=True, reason="code 200 lies outside the measured subset, so the staircase "
-                                       "stays inside the rails")
-def test_output_outside_the_rails_fails(tmp_path, logs):
+@pytest.mark.parametrize("corner", paths(CORNER, SAMPLE, sample="code 200 lies outside the measured subset of "
+                                         "a sample, so the staircase stays inside the rails"))
+def test_output_outside_the_rails_fails(corner, tmp_path, logs):
     with pytest.raises(DeckError) as error:
-        run_bench("static", "dac8", "dac8_planted.spice", tmp_path,
+        run_bench("static", "dac8", "dac8_planted.spice", tmp_path, corner=corner,
                   **NOTHING_PLANTED | {"planted_code_a": 200, "planted_lsb_a": 300})
 
     assert_transient(logs)
@@ -149,8 +149,9 @@ def test_measured_output_outside_the_rails_fails(tmp_path, logs):
     assert read_figures(error.value.stdout) == {}
 
 
-def test_cross_term_is_rebuilt_in_the_transient(tmp_path, logs):
-    figures = run_bench("static", "dac8", "dac8_planted.spice", tmp_path,
+@pytest.mark.parametrize("corner", paths(CORNER, SAMPLE))
+def test_cross_term_in_the_transient(corner, tmp_path, logs):
+    figures = run_bench("static", "dac8", "dac8_planted.spice", tmp_path, corner=corner,
                         **NOTHING_PLANTED | {"planted_cross": -0.1})
 
     assert_transient(logs)

@@ -1,6 +1,6 @@
-* gouldr_dac6 static transfer function rebuilt from 34 measured codes
+* gouldr_dac6 static transfer function at all 64 codes
 * ----------------------------------------------------------------------------
-* static.sp : output at every code, rebuilt from one warm sweep
+* static.sp : output at every code from one warm sweep
 * ----------------------------------------------------------------------------
 * Written by gouldr/bench (make benches) for this variant, so edit the
 * generator rather than this file.
@@ -24,7 +24,7 @@ cload  out    vss {cload}
 * starts from the network at rest and follows the one solution from there.
 * A cold start at full VREF can land on a false root of the stripe model,
 * where one stripe holds over 140 V and turns negative. The sweep index
-* reads the code from a table of the measured codes, exact at each integer
+* reads the code from a table of the sweep order, exact at each integer
 * index, and each bit decodes its value plus one half, so that floor() is
 * never evaluated on one of its steps. In the transient path the sweep
 * index steps up by one every hold.
@@ -36,8 +36,10 @@ vcode code 0 0
 * setting 2, which is point 3 of the Gray order on vsel.
 vsel  sel  0 3
 bvref vref 0 v = {vdd} * min(1, max(0, (min(v(code), v(sel)) + 10) / 10))
-bindex index 0 v = floor(max(v(code) + {staircase} * min(33, max(0, floor((time - 200.5n) / 40n))), 0) + 0.5)
-bword  word  0 v = pwl(v(index), 0, 0, 1, 1, 2, 3, 3, 2, 4, 4, 5, 7, 6, 11, 7, 8, 8, 12, 9, 15, 10, 19, 11, 16, 12, 20, 13, 23, 14, 27, 15, 24, 16, 28, 17, 31, 18, 35, 19, 32, 20, 36, 21, 39, 22, 43, 23, 40, 24, 44, 25, 47, 26, 51, 27, 48, 28, 52, 29, 55, 30, 59, 31, 56, 32, 60, 33, 63)
+bindex index 0 v = floor(max(v(code) + {staircase} * min(63, max(0, floor((time - 200.5n) / 40n))), 0) + 0.5)
+bevery    every    0 v = pwl(v(index), 0, 0, 1, 1, 2, 3, 3, 2, 4, 6, 5, 7, 6, 5, 7, 4, 8, 8, 9, 9, 10, 11, 11, 10, 12, 14, 13, 15, 14, 13, 15, 12, 16, 16, 17, 17, 18, 19, 19, 18, 20, 22, 21, 23, 22, 21, 23, 20, 24, 24, 25, 25, 26, 27, 27, 26, 28, 30, 29, 31, 30, 29, 31, 28, 32, 32, 33, 33, 34, 35, 35, 34, 36, 38, 37, 39, 38, 37, 39, 36, 40, 40, 41, 41, 42, 43, 43, 42, 44, 46, 45, 47, 46, 45, 47, 44, 48, 48, 49, 49, 50, 51, 51, 50, 52, 54, 53, 55, 54, 53, 55, 52, 56, 56, 57, 57, 58, 59, 59, 58, 60, 62, 61, 63, 62, 61, 63, 60)
+bmeasured measured 0 v = pwl(v(index), 0, 0, 1, 1, 2, 3, 3, 2, 4, 4, 5, 7, 6, 11, 7, 8, 8, 12, 9, 15, 10, 19, 11, 16, 12, 20, 13, 23, 14, 27, 15, 24, 16, 28, 17, 31, 18, 35, 19, 32, 20, 36, 21, 39, 22, 43, 23, 40, 24, 44, 25, 47, 26, 51, 27, 48, 28, 52, 29, 55, 30, 59, 31, 56, 32, 60, 33, 63)
+bword     word     0 v = {MC_MM_SWITCH} > 0.5 ? v(measured) : v(every)
 ba0 a0 0 v = {vlogic} * (floor((max(v(word), 0) + 0.5) / 1) - 2 * floor((max(v(word), 0) + 0.5) / 2))
 ba1 a1 0 v = {vlogic} * (floor((max(v(word), 0) + 0.5) / 2) - 2 * floor((max(v(word), 0) + 0.5) / 4))
 ba2 a2 0 v = {vlogic} * (floor((max(v(word), 0) + 0.5) / 4) - 2 * floor((max(v(word), 0) + 0.5) / 8))
@@ -67,6 +69,7 @@ xtrimbuf2 s2 vss vss vlogic vlogic trim2 sky130_fd_sc_hd__buf_1
 
 .csparam dnl_limit  = {dnl_limit}
 .csparam vref_level = {vdd}
+.csparam mismatch   = {MC_MM_SWITCH}
 
 * A point whose Newton run stops at the default 50 iterations falls back on
 * gmin stepping, which can leave the branch that the sweep follows. The latch
@@ -99,6 +102,72 @@ let transient = const.vref_level ge 3.4
 set trim_index = 3
 
 * sweep
+* The corners measure every code. A mismatch sample measures only the
+* 34 codes of the rebuild to save time, which can read a weak switch
+* of a binary bit under its true INL.
+if mismatch eq 0
+if transient eq 0
+dc vcode -10 63 1
+let swept  = v(out)[10,73]
+let points = length(swept)
+if points ne 64
+  echo Error: static: the sweep stopped after $&points of 64 codes
+  quit 1
+end
+let vref_top = v(vref)[10]
+let iref = -bvref#branch
+let iref_codes = iref[10,73]
+* branch check
+* A dc sweep that lands on a false root of the stripe model runs again as
+* the transient staircase from rest (dac8 sample 7 and dac6 sample 20).
+let branch_lsb = vref_top / 64
+let branch_ok = 0
+let branch_ok = (vecmin(swept) ge -branch_lsb) and (vecmax(swept) le vref_top + branch_lsb) and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m) and (1)
+if branch_ok eq 0
+  echo note: static: the dc code sweep left the branch and the transient staircase runs instead
+  let transient = 1
+end
+end
+if transient
+alterparam staircase = 1
+reset
+alter @vcode[pwl] = [ 0 -10 200n 0 ]
+alter vsel dc = $trim_index
+* The code steps halfway through each edge of a pulse on vsel that keeps
+* the setting. The pulse's edges are time points of the transient, so the
+* step is taken with short time steps and the latches' flips are resolved.
+alter @vsel[pulse] = [ $trim_index $trim_index 240n 1n 1n 38n 40n ]
+* The reltol of the dc sweeps would hold the steps far below the cap. At
+* 1e-3 every code reads within 1e-4 LSB of a dc sweep at a reltol of 1e-7.
+option reltol=1e-3
+tran 1n 2760n 0 1n uic
+let good = 0
+let good = time[length(time) - 1] ge 2760n - 1p
+if good eq 0
+  echo Error: static: the code transient stopped short
+  quit 1
+end
+linearize v(out) v(vref) bvref#branch
+let good = 0
+let good = length(time) gt 2758
+if good eq 0
+  echo Error: static: the code transient stopped short
+  quit 1
+end
+let swept      = vector(64)
+let iref_codes = vector(64)
+let point = 0
+while point lt 64
+  let first  = 238 + point * 40
+  let second = first + 40
+  let swept[point]      = v(out)[first]
+  let iref_codes[point] = -bvref#branch[first]
+  let point = point + 1
+end
+let vref_top = v(vref)[2758]
+end
+let top_point = 61
+else
 if transient eq 0
 dc vcode -10 33 1
 let swept  = v(out)[10,43]
@@ -159,6 +228,8 @@ while point lt 34
 end
 let vref_top = v(vref)[1558]
 end
+let top_point = 33
+end
 
 let ideal_lsb = vref_top / 64
 * rails
@@ -184,15 +255,34 @@ if good eq 0
 end
 
 * endpoint lsb
-let lsb = (swept[33] - swept[0]) / 63
+let lsb = (swept[top_point] - swept[0]) / 63
 if not (lsb gt 0)
   echo Error: static: the output does not rise from code 0 to code 63
   quit 1
 end
 
 * curve
-* The codes outside the sweep are rebuilt from it. Each unary level adds
-* its own offset, and the binary part scales by the level's own span.
+* A sample rebuilds the codes outside its sweep. Each unary level adds its
+* own offset, and the binary part scales by the level's own span.
+if mismatch eq 0
+compose sweep_code values 0 1 3 2 6 7 5 4 8 9 11 10 14 15 13 12 16 17 19 18 22 23 21 20 24 25 27 26 30 31 29 28 32 33 35 34 38 39 37 36 40 41 43 42 46 47 45 44 48 49 51 50 54 55 53 52 56 57 59 58 62 63 61 60
+compose vout_wanted values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+let vout = vector(64) * 0
+let vout_count = vector(64) * 0
+let point = 0
+while point lt 64
+  let position = sweep_code[point]
+  let vout[position] = swept[point]
+  let vout_count[position] = vout_count[position] + 1
+  let point = point + 1
+end
+let good = 0
+let good = vecmax(abs(vout_count - vout_wanted)) eq 0
+if good eq 0
+  echo Error: static: the sweep behind vout does not hold each code once
+  quit 1
+end
+else
 compose sweep_code values 0 1 3 2 4 7 11 8 12 15 19 16 20 23 27 24 28 31 35 32 36 39 43 40 44 47 51 48 52 55 59 56 60 63
 compose vout_wanted values 1 1 1 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1
 let vout_read = vector(64) * 0
@@ -233,6 +323,7 @@ while level lt 16
   let level = level + 1
 end
 let vout = vout_wanted * vout_read + (1 - vout_wanted) * vout_built
+end
 
 * figures
 let codes          = vector(64)
@@ -244,8 +335,6 @@ let zero_error_lsb = abs(vout[0] - ideal_lsb / 2) / ideal_lsb
 let full_scale_lsb = abs(vout[63] - ideal_lsb * 63.5) / ideal_lsb
 let inl_mid_lsb    = inl[32]
 print inl_lsb dnl_lsb dnl_pass zero_error_lsb full_scale_lsb inl_mid_lsb
-* The curve is rebuilt from the measured codes and takes the codes for
-* its scale.
 setscale codes
 wrdata static_vout.txt vout
 

@@ -140,6 +140,21 @@ def sweep_codes(variant):
     return codes
 
 
+def every_code(variant):
+    """Every code in one sweep: the unary level in order, the binary part in reflected Gray order.
+
+    The binary part runs forward at even levels and backward at odd ones, so
+    each step flips exactly one level shifter, and a step to the next level
+    keeps the binary part.
+    """
+    size = 2 ** variant.nb
+    gray = [lower ^ (lower >> 1) for lower in range(size)]
+    codes = []
+    for upper in range(2 ** variant.nu):
+        codes += [upper * size + lower for lower in (gray if upper % 2 == 0 else gray[::-1])]
+    return codes
+
+
 def sweep_points(variant):
     return len(sweep_codes(variant))
 
@@ -148,24 +163,64 @@ def sweep_index(variant, code):
     return sweep_codes(variant).index(code)
 
 
-def code_bits(variant, node="code", periods=None):
+def code_table(codes):
+    return ", ".join(f"{point}, {code}" for point, code in enumerate(codes))
+
+
+def code_bits(variant, node="code", periods=None, every=False):
     """Bits of the code at sweep point v(node), through a table of the sweep order.
 
     With periods, the sweep point also steps up by one every periods holds of a
-    transient once vref is up, where the deck's staircase parameter is 1.
+    transient once vref is up, where the deck's staircase parameter is 1. With
+    every, the table holds every code at the corners and the measured codes
+    in a mismatch sample, where the kit sets MC_MM_SWITCH.
     """
+    last = len(every_code(variant) if every else sweep_codes(variant)) - 1
     index = f"v({node})"
     if periods:
         stairs = f"floor((time - {RISE_NS + EDGE_NS / 2:g}n) / {periods * HOLD_NS}n)"
-        index += f" + {{staircase}} * min({sweep_points(variant) - 1}, max(0, {stairs}))"
-    table = ", ".join(f"{point}, {code}" for point, code in enumerate(sweep_codes(variant)))
-    lines = [
-        f"bindex index 0 v = floor(max({index}, 0) + 0.5)",
-        f"bword  word  0 v = pwl(v(index), {table})",
-    ]
+        index += f" + {{staircase}} * min({last}, max(0, {stairs}))"
+    lines = [f"bindex index 0 v = floor(max({index}, 0) + 0.5)"]
+    if every:
+        lines += [
+            f"bevery    every    0 v = pwl(v(index), {code_table(every_code(variant))})",
+            f"bmeasured measured 0 v = pwl(v(index), {code_table(sweep_codes(variant))})",
+            "bword     word     0 v = {MC_MM_SWITCH} > 0.5 ? v(measured) : v(every)",
+        ]
+    else:
+        lines.append(f"bword  word  0 v = pwl(v(index), {code_table(sweep_codes(variant))})")
     for bit in range(variant.bits):
         lines.append(f"ba{bit} a{bit} 0 v = {{vlogic}} * ({bit_of('word', bit)})")
     return "\n".join(lines)
+
+
+def collect(variant, bench, sweep, result, order, label=None):
+    """Control lines that put vector sweep, taken in order, into result in code order.
+
+    The run is voided unless every code of order lands exactly once. label
+    names the curve in the message and in the vectors of the check.
+    """
+    codes = variant.codes
+    measured = set(order)
+    label = label or result
+    wanted = f"{label}_wanted"
+    flags = " ".join("1" if code in measured else "0" for code in range(codes))
+    return "\n".join([
+        f"compose sweep_code values {' '.join(str(code) for code in order)}",
+        f"compose {wanted} values {flags}",
+        f"let {result} = vector({codes}) * 0",
+        f"let {label}_count = vector({codes}) * 0",
+        "let point = 0",
+        f"while point lt {len(order)}",
+        "  let position = sweep_code[point]",
+        f"  let {result}[position] = {sweep}[point]",
+        f"  let {label}_count[position] = {label}_count[position] + 1",
+        "  let point = point + 1",
+        "end",
+        *require(bench, f"vecmax(abs({label}_count - {wanted})) eq 0",
+                 f"the sweep behind {label} does not hold each"
+                 f"{'' if len(measured) == codes else ' measured'} code once"),
+    ])
 
 
 def rebuild(variant, bench, sweep, result):
@@ -177,22 +232,8 @@ def rebuild(variant, bench, sweep, result):
     w(l) = (V(0, l) - V(0, 0)) / (V(0, top) - V(0, 0)), top = 2^nb - 1.
     """
     size, codes = 2 ** variant.nb, variant.codes
-    measured = set(sweep_codes(variant))
-    wanted = " ".join("1" if code in measured else "0" for code in range(codes))
     return "\n".join([
-        f"compose sweep_code values {' '.join(str(code) for code in sweep_codes(variant))}",
-        f"compose {result}_wanted values {wanted}",
-        f"let {result}_read = vector({codes}) * 0",
-        f"let {result}_count = vector({codes}) * 0",
-        "let point = 0",
-        f"while point lt {sweep_points(variant)}",
-        "  let position = sweep_code[point]",
-        f"  let {result}_read[position] = {sweep}[point]",
-        f"  let {result}_count[position] = {result}_count[position] + 1",
-        "  let point = point + 1",
-        "end",
-        *require(bench, f"vecmax(abs({result}_count - {result}_wanted)) eq 0",
-                 f"the sweep behind {result} does not hold each measured code once"),
+        collect(variant, bench, sweep, f"{result}_read", sweep_codes(variant), label=result),
         f"let {result}_span = {result}_read[{size - 1}] - {result}_read[0]",
         *require(bench, f"{result}_span gt 0",
                  f"the sweep behind {result} does not rise over the binary codes at unary level 0"),
@@ -321,9 +362,12 @@ def run_transient(bench, what, stop):
     ]
 
 
-def code_transient(bench, variant, periods, test=False):
-    """The code staircase from rest at the chosen setting, one step every periods holds."""
-    stop, span = staircase_ns(sweep_points(variant), periods), periods * HOLD_NS
+def code_transient(bench, variant, periods, test=False, count=None):
+    """The code staircase from rest at the chosen setting, one step every periods holds.
+
+    count is the number of sweep points, by default the measured codes.
+    """
+    stop, span = staircase_ns(count or sweep_points(variant), periods), periods * HOLD_NS
     lines = [
         "alterparam staircase = 1",
         "reset",

@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 
 from .. import sizing
-from .common import (GRAY, NEWTON, RAMP_POINTS, READ_NS, buffers, code_bits, code_transient, current_guard, dut,
-                     fallback, rails_guard, read_levels, rebuild, reference, staircase_ns, staircase_source,
-                     supplies, sweep_index, sweep_points, title, transient_switch, trim_bits)
+from .common import (GRAY, NEWTON, RAMP_POINTS, READ_NS, buffers, code_bits, code_transient, collect, current_guard,
+                     dut, every_code, fallback, rails_guard, read_levels, rebuild, reference, staircase_ns,
+                     staircase_source, supplies, sweep_codes, title, transient_switch, trim_bits)
 
 
 def default_setting():
@@ -13,16 +13,47 @@ def default_setting():
     return sizing.trim_choice().design.default
 
 
+def measure(variant, order):
+    """The dc sweep over the codes of order, or the transient staircase, into swept, iref_codes and vref_top."""
+    count = len(order)
+    first, final = RAMP_POINTS, RAMP_POINTS + count - 1
+    stop = staircase_ns(count, 1)
+    return [
+        "if transient eq 0",
+        f"dc vcode -{RAMP_POINTS} {count - 1} 1",
+        f"let swept  = v(out)[{first},{final}]",
+        "let points = length(swept)",
+        f"if points ne {count}",
+        f"  echo Error: static: the sweep stopped after $&points of {count} codes",
+        "  quit 1",
+        "end",
+        f"let vref_top = v(vref)[{RAMP_POINTS}]",
+        "let iref = -bvref#branch",
+        f"let iref_codes = iref[{first},{final}]",
+        fallback("static", variant, "vecmin(swept)", "vecmax(swept)", "vref_top", "1", "code sweep"),
+        "end",
+        "if transient",
+        *code_transient("static", variant, 1, count=count),
+        f"let swept      = vector({count})",
+        f"let iref_codes = vector({count})",
+        *read_levels(count, 1, [
+            "  let swept[point]      = v(out)[first]",
+            "  let iref_codes[point] = -bvref#branch[first]",
+        ]),
+        f"let vref_top = v(vref)[{stop - READ_NS}]",
+        "end",
+        f"let top_point = {order.index(variant.codes - 1)}",
+    ]
+
+
 def deck(variant):
     last = variant.codes - 1
-    points = sweep_points(variant)
-    first, final = RAMP_POINTS, RAMP_POINTS + points - 1
-    stop = staircase_ns(points, 1)
+    every, measured = every_code(variant), sweep_codes(variant)
     setting = default_setting()
     held = GRAY.index(setting)
     return "\n".join([
-        title(variant, "static", f"static transfer function rebuilt from {points} measured codes",
-              "output at every code, rebuilt from one warm sweep"),
+        title(variant, "static", f"static transfer function at all {variant.codes} codes",
+              "output at every code from one warm sweep"),
         dut(variant),
         "",
         supplies(),
@@ -32,7 +63,7 @@ def deck(variant):
         "* starts from the network at rest and follows the one solution from there.",
         "* A cold start at full VREF can land on a false root of the stripe model,",
         "* where one stripe holds over 140 V and turns negative. The sweep index",
-        "* reads the code from a table of the measured codes, exact at each integer",
+        "* reads the code from a table of the sweep order, exact at each integer",
         "* index, and each bit decodes its value plus one half, so that floor() is",
         "* never evaluated on one of its steps. In the transient path the sweep",
         "* index steps up by one every hold.",
@@ -44,7 +75,7 @@ def deck(variant):
         f"* setting {setting}, which is point {held} of the Gray order on vsel.",
         f"vsel  sel  0 {held}",
         reference(),
-        code_bits(variant, periods=1),
+        code_bits(variant, periods=1, every=True),
         staircase_source(),
         trim_bits(),
         "",
@@ -52,6 +83,7 @@ def deck(variant):
         "",
         ".csparam dnl_limit  = {dnl_limit}",
         ".csparam vref_level = {vdd}",
+        ".csparam mismatch   = {MC_MM_SWITCH}",
         NEWTON,
         "",
         ".control",
@@ -60,28 +92,13 @@ def deck(variant):
         f"set trim_index = {held}",
         "",
         "* sweep",
-        "if transient eq 0",
-        f"dc vcode -{RAMP_POINTS} {points - 1} 1",
-        f"let swept  = v(out)[{first},{final}]",
-        "let points = length(swept)",
-        f"if points ne {points}",
-        f"  echo Error: static: the sweep stopped after $&points of {points} codes",
-        "  quit 1",
-        "end",
-        f"let vref_top = v(vref)[{RAMP_POINTS}]",
-        "let iref = -bvref#branch",
-        f"let iref_codes = iref[{first},{final}]",
-        fallback("static", variant, "vecmin(swept)", "vecmax(swept)", "vref_top", "1", "code sweep"),
-        "end",
-        "if transient",
-        *code_transient("static", variant, 1),
-        f"let swept      = vector({points})",
-        f"let iref_codes = vector({points})",
-        *read_levels(points, 1, [
-            "  let swept[point]      = v(out)[first]",
-            "  let iref_codes[point] = -bvref#branch[first]",
-        ]),
-        f"let vref_top = v(vref)[{stop - READ_NS}]",
+        "* The corners measure every code. A mismatch sample measures only the",
+        f"* {len(measured)} codes of the rebuild to save time, which can read a weak switch",
+        "* of a binary bit under its true INL.",
+        "if mismatch eq 0",
+        *measure(variant, every),
+        "else",
+        *measure(variant, measured),
         "end",
         "",
         f"let ideal_lsb = vref_top / {variant.codes}",
@@ -90,16 +107,20 @@ def deck(variant):
         current_guard("static"),
         "",
         "* endpoint lsb",
-        f"let lsb = (swept[{sweep_index(variant, last)}] - swept[0]) / {last}",
+        f"let lsb = (swept[top_point] - swept[0]) / {last}",
         "if not (lsb gt 0)",
         f"  echo Error: static: the output does not rise from code 0 to code {last}",
         "  quit 1",
         "end",
         "",
         "* curve",
-        "* The codes outside the sweep are rebuilt from it. Each unary level adds",
-        "* its own offset, and the binary part scales by the level's own span.",
+        "* A sample rebuilds the codes outside its sweep. Each unary level adds its",
+        "* own offset, and the binary part scales by the level's own span.",
+        "if mismatch eq 0",
+        collect(variant, "static", "swept", "vout", every),
+        "else",
         rebuild(variant, "static", "swept", "vout"),
+        "end",
         "",
         "* figures",
         f"let codes          = vector({variant.codes})",
@@ -111,8 +132,6 @@ def deck(variant):
         f"let full_scale_lsb = abs(vout[{last}] - ideal_lsb * {last + 0.5}) / ideal_lsb",
         f"let inl_mid_lsb    = inl[{variant.mid}]",
         "print inl_lsb dnl_lsb dnl_pass zero_error_lsb full_scale_lsb inl_mid_lsb",
-        "* The curve is rebuilt from the measured codes and takes the codes for",
-        "* its scale.",
         "setscale codes",
         "wrdata static_vout.txt vout",
         "",
