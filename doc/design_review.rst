@@ -876,3 +876,54 @@ rebuild at tt, ss and ff within 0.006 LSB, the mismatch samples (DNL equal to
 the plan (0.643 and 1.090 LSB for b7, DNL 3.87 LSB for the short unary path),
 a tenfold strap and an end-fed strap, and holding the trim in the static
 bench (under 2 nV across the trim from gmin).
+
+11 Review of the extracted runs within the CI limit
+===================================================
+
+Sections 8.1 to 8.3 of the plan changes (every code at the corners, the dnl
+row and the short unary path on it) were reviewed after they were first
+run, by a reader who had no part in them and got only the plan, the style
+rules and those sections with the generated static deck. The reader built
+stand-ins from the kit's 3.3 V switches with ideal resistors scaled to the
+corners, and timed the deck's paths on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 61
+     - At ff every code takes the transient staircase, 10,440 ns against
+       2,040 ns for 46 codes (58,770 solver iterations against 11,037 on
+       the stand-in), which would add 23 to 34 minutes of CPU to each ff
+       static run on the extracted block, twice more for the faults that
+       run the static bench, while the change stated no cost.
+     - high
+     - FF_FIX
+     - FF_COVER
+     - FF_STATUS
+   * - 62
+     - The change's table set the full sweep at tt without mismatch
+       against the rebuild of sample 1 with mismatch, and its catch rested
+       on the kit's ss (27 C, typical resistors) at 0.507 LSB, 0.007 LSB
+       past the limit, not on the sign-off's ss corner.
+     - low
+     - Section 8.2 now gives both paths on the same runs at the sign-off's
+       corners without mismatch (tt 0.451 and 0.295 LSB, ss 0.554 and
+       0.359 LSB), and the stand-in test reads the sign-off's ss corner
+       (100 C, resistors and capacitors high).
+     - ``tests/test_static_deck.py`` (weak b3 switch at a corner and in a
+       sample)
+     - closed
+
+The reader also found these parts sound: the every-code order (all 255
+steps flip exactly one level shifter, and the deck's table and decoded
+codes agree), the hand estimate of the short unary path (3.923 LSB, 3.925
+on the reader's stand-in), the branch on ``MC_MM_SWITCH`` (the kit's tt
+section takes every code, tt_mm the 46 codes), the stopped-sweep, rails
+and vref current guards on both paths, and the two end-code indices.

@@ -689,3 +689,70 @@ The rout points are the two trim sweeps and the two code sweeps.
 A lone error at a code outside the subset (a single open switch state that
 only one code combines, for example) is not seen by either bench. The
 stand-in tests that plant such errors are kept as listed misses.
+
+8 Extracted runs within the CI limit
+====================================
+
+8.1 Case
+--------
+
+A clean-clone CI run at 9e9ba31 took 54 min 13 s and about 212 minutes of
+CPU on an 8-core machine, so it needs about 106 minutes on 2 cores against
+the 60-minute limit. Two checks had been narrowed to save time. The static
+bench measured 46 of 256 codes at every corner, which reads a tenfold
+weaker NMOS of the binary MSB switch under the inl limit (design review,
+finding 56), and the short unary path was judged by the inl row, where the
+plan's fault list asks for DNL.
+
+8.2 Every code at the corners
+-----------------------------
+
+At tt, ss and ff the static bench sweeps every code in one warm dc sweep.
+The unary level takes its values in order and the binary part a reflected
+Gray order, forward at even levels and backward at odd ones, so each step
+flips exactly one level shifter. A step to the next level keeps the binary
+part and flips one unary shifter. In a mismatch sample the bench keeps the
+46 measured codes of section 7 and rebuilds the rest, because the sample
+runs are 40 of the 43 static runs. The deck reads the kit's
+``MC_MM_SWITCH``, which the sign-off sets to 1 in a sample, and takes its
+code table and its sweep from it. The transient path at ff steps through
+the same order.
+
+A sample's rebuild cannot see an error of the binary part whose shape
+changes with the unary level, which is what a weak binary switch gives. For
+a fixed b3 the network is linear, so each half of the binary codes holds
+superposition, but the rebuild's one bend per level cannot follow the jump
+between binary values 7 and 8. The following figures of the ``gouldr_dac8``
+schematic with the b3 NMOS a tenth as wide (one finger) come from
+``signoff sim signoff/dac8.toml static --schematic`` on a copy whose netlist
+holds that switch, and the rebuilt column applies the rebuild of section 7
+to the same runs' 46 codes, with no mismatch.
+
+======  ===============  ===============  ===============
+Corner  inl, every code  inl, 46 rebuilt  dnl, every code
+======  ===============  ===============  ===============
+tt      0.451            0.295            0.457
+ss      0.554            0.359            0.567
+ff      0.396            not computed     0.394
+======  ===============  ===============  ===============
+
+The inl row holds at every corner, so the corners catch this switch at ss,
+while the rebuild would not catch it at any corner. The stand-in test of
+the static bench holds both (tt and the sign-off's ss corner on the every-code
+path, and a sample at tt as a listed miss). On the schematic at tt the full
+sweep reads INL 0.0326 LSB for ``gouldr_dac8``, the figure of the earlier
+full sweep in section 4, and on the extracted block at tt it reads INL
+0.1084 and DNL 0.0327 LSB (``signoff sim signoff/dac8.toml static --corner
+tt``, 214 s of ngspice on one thread beside other runs), the figures of
+the full sweep in section 7.3.
+
+8.3 DNL row and the short unary path
+------------------------------------
+
+A project row ``dnl`` holds ``static.dnl_lsb`` to 0.5 LSB at tt, ss and ff
+for both variants, and the fault ``unary_2r_short`` must fail it. With the
+t8 path's 2R 20 % short, its conductance is 1.25 g against g for every
+other path, and the output sees 16.25 g in all. The step into code 128 adds
+t8 and drops 15/16 of the ladder, so it is 0.3125 / 16.25 of VREF, which is
+4.923 LSB against an endpoint LSB of 1.000 LSB, a DNL of 3.923 LSB at every
+corner. The b7 fault stays on the inl row.

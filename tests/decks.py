@@ -43,6 +43,31 @@ def kit_lines(corner):
     return [f".lib {lib} {corner}", *seed, f".include {cells}"]
 
 
+def extreme_corner(folder, process, rescap, temp):
+    """A cell file that reads the kit's models at a corner whose resistors and capacitors
+    take another side than the kit's own process corner (ss with res and cap high)."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise DeckError("PDK_ROOT is not set, so the kit models cannot be read")
+    combined = Path(pdk_root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{rescap}.spice",
+             f"continuous/parameters_cap_{rescap}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
+                                                             "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    missing = [name for name in files if not (combined / name).is_file()]
+    if missing:
+        raise DeckError(f"{combined / missing[0]} not found")
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {combined / name}" for name in files]
+    lines += [f".temp {temp}", f".include {kit_lines('tt')[1].split()[1]}"]
+    path = Path(folder) / f"corner_{process}_{rescap}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def run_deck(deck, cells, workdir, params, corner=None, timeout=300):
     """Figures that a deck prints, as {name: [values]}, with cells in place of the DUT.
 

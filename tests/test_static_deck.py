@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from decks import DeckError, figure, read_figures, run_deck
+from decks import DeckError, extreme_corner, figure, read_figures, run_deck
 
 from gouldr import block, netlist, sizing
 from gouldr.bench.common import GRAY, VARIANTS as BENCH_VARIANTS, every_code, sweep_codes, sweep_index
@@ -339,16 +339,21 @@ def weak_b3(tmp_path_factory):
 def weak_b3_inl(cell, folder, corner, vdd, vlogic):
     params = {"vdd": vdd, "vlogic": vlogic, "cload": "2p", "dnl_limit": LIMIT}
     folder.mkdir()
-    figures = run_deck(ROOT / "benches" / "dac8" / "static.sp", [cell], folder, params, corner=corner,
+    cells = [cell]
+    if corner == "ss_high":
+        cells = [extreme_corner(folder, "ss", "high", 100), cell]
+        corner = None
+    figures = run_deck(ROOT / "benches" / "dac8" / "static.sp", cells, folder, params, corner=corner,
                        timeout=900)
     return figure(figures, "inl_lsb")[0]
 
 
 def test_weak_binary_msb_switch_fails_inl_at_a_corner(weak_b3, tmp_path):
-    # The inl row holds at every corner, so the worse of the kit's tt and ss
-    # must fail it. On this schematic tt reads about 0.45 LSB and ss about 0.51.
+    # The inl row holds at every corner, so the worse of tt and the sign-off's
+    # ss (100 C, res and cap high) must fail it. On this schematic tt reads
+    # about 0.45 LSB and ss about 0.55.
     readings = [weak_b3_inl(weak_b3, tmp_path / corner, corner, vdd, vlogic)
-                for corner, vdd, vlogic in (("tt", 3.3, 1.8), ("ss", 3.0, 1.6))]
+                for corner, vdd, vlogic in (("tt", 3.3, 1.8), ("ss_high", 3.0, 1.6))]
     assert max(readings) > LIMIT
 
 
