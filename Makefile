@@ -8,6 +8,7 @@ VENV         := .venv
 HDL21_VENV   := .venv-hdl21
 BUILD        := build
 PLAIN        ?= 0
+TEST_JOBS    ?= 2
 
 ifeq ($(PLAIN),1)
 NETLIST_RUN  := $(VENV)/bin/python -m gouldr netlist --plain
@@ -65,8 +66,10 @@ $(HDL21_VENV)/.ready: pyproject.toml
 # Checks
 # ============================================================================
 
+# Each worker runs one test at a time with its own tmp folders, and tests
+# that share one run carry one xdist_group, which keeps them on one worker.
 test: all
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -n $(TEST_JOBS) --dist loadgroup
 
 # Both verdicts print before either one fails the target. The schematic step
 # run of gouldr_dac8 at ss is the settling figure that the tool's estimate is

@@ -71,6 +71,7 @@ def test_garbled_extraction_fails():
         extracted_stripes(".subckt other a\n.ends\n")
 
 
+@pytest.mark.signoff_run
 def test_each_block_stripe_has_r1_toward_out():
     # netgen permutes resistor ends, so the order is read from the extraction
     if not EXTRACTED.exists():

@@ -11,6 +11,9 @@ from gouldr.characterise import CharacteriseError
 
 GOOD_LOG = "Doing analysis at TEMP = 27.000000\nron_n = -4.7222E-05\nron_p = 1.47192E-05\n"
 
+# one worker, so the runs at every corner are made once
+pytestmark = pytest.mark.xdist_group("characterise")
+
 
 @pytest.fixture(scope="module")
 def figures():

@@ -16,6 +16,9 @@ LENGTH_UM = 11.0
 V_PROBE = 1e-3
 V_HIGH = 3.6
 
+# one worker, so the stripe is simulated once
+pytestmark = pytest.mark.xdist_group("kit_ngspice")
+
 SPICEINIT = """\
 set ngbehavior=hsa
 set ng_nomodcheck

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_layout.py : unit layout script, Magic build and stripe ends
 # ----------------------------------------------------------------------------
+# The stripe ends are read from the gouldr_unit that the last `signoff run
+# signoff/dac8.toml` extracted, which make check runs ahead of the tests.
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,7 +13,7 @@ from gouldr import layout, netlist, sizing
 from gouldr.design import Switch, UnitDesign
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ("dac8.toml", "dac8.limits.toml")
+EXTRACTED = ROOT / "build" / "signoff" / "dac8" / "netlists" / "gouldr_unit.spice"
 SHRUNK = UnitDesign(2.85, 11.0, Switch(1, 1.35), Switch(8, 5.375))
 
 
@@ -66,22 +67,14 @@ def test_a_failed_magic_run_raises(tmp_path, monkeypatch):
         layout.build_unit(SHRUNK, tmp_path)
 
 
-def test_each_stripe_has_r1_toward_out(tmp_path):
+@pytest.mark.signoff_run
+def test_each_stripe_has_r1_toward_out():
     # netgen permutes resistor ends, so the order is read from the extraction
     design = sizing.size_unit()
-    build = tmp_path / "build"
-    (build / "netlist").mkdir(parents=True)
-    (build / "netlist" / f"{design.name}.spice").write_text(netlist.spice(netlist.unit_cell(design)))
-    layout.build_unit(design, build)
-    (tmp_path / "signoff").mkdir()
-    for name in CONFIG:
-        (tmp_path / "signoff" / name).write_text((ROOT / "signoff" / name).read_text())
+    if not EXTRACTED.exists():
+        pytest.fail(f"no extracted netlist at {EXTRACTED}; run signoff on signoff/dac8.toml first")
 
-    run = subprocess.run(["signoff", "extract", "signoff/dac8.toml", design.name, "--to", "extracted", "-j", "1"],
-                         cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-
-    text = (tmp_path / "extracted" / f"{design.name}.spice").read_text()
+    text = EXTRACTED.read_text()
     devices = netlist.parse("\n".join(line for line in text.splitlines() if line[:1] in ".xX+"))[design.name]["devices"]
     ends = [tuple(node.split("__")[0] for node in nodes[:2])
             for model, nodes, _ in devices.values() if model == design.stripe_model]

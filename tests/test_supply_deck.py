@@ -46,16 +46,35 @@ def assert_voided(error, message):
 # Hand-worked coupling
 # ============================================================================
 
+# The ac run of the coupled stand-in at 100 fF serves both the coupling case
+# and the tone comparison, so the two tests share one worker and one run.
+
+@pytest.fixture(scope="module")
+def coupled(tmp_path_factory):
+    """Figures of the coupled stand-in, one run for each capacitor."""
+    runs = {}
+
+    def run(couple):
+        if couple not in runs:
+            runs[couple] = run_supply("dac8_supply_coupled.spice", tmp_path_factory.mktemp("coupled"),
+                                      planted_couple=couple)
+        return runs[couple]
+
+    return run
+
+
+@pytest.mark.xdist_group("supply_coupled")
 @pytest.mark.parametrize("couple", [100e-15, 160e-15])
-def test_coupling_capacitor(couple, tmp_path):
+def test_coupling_capacitor(couple, coupled):
     # 100 fF gives 44.111 dB and 160 fF 40.033 dB at 10 MHz
-    result = run_supply("dac8_supply_coupled.spice", tmp_path, planted_couple=couple)
+    result = coupled(couple)
 
     assert result["rejection_db"] == pytest.approx(rejection(couple), abs=0.1)
     assert result["op_out_lsb"] == pytest.approx(0, abs=0.01)
 
 
-def test_tone_transient_agrees_with_ac(tmp_path):
+@pytest.mark.xdist_group("supply_coupled")
+def test_tone_transient_agrees_with_ac(tmp_path, coupled):
     # The stand-in is linear (resistor, capacitors and a code held far from the
     # thresholds of its bits), so the transient with a 100 mV tone must give the
     # ac figure to within its own error. With 200 points a period and whole
@@ -63,8 +82,7 @@ def test_tone_transient_agrees_with_ac(tmp_path):
     # leaves room without hiding a wrong phase or window.
     deck = tmp_path / "tone.sp"
     deck.write_text(supply.tone_deck(VARIANTS[0]))
-    (tmp_path / "ac").mkdir()
-    ac = run_supply("dac8_supply_coupled.spice", tmp_path / "ac", planted_couple=100e-15)
+    ac = coupled(100e-15)
     tone = run_deck(deck, [CASES / "dac8_supply_coupled.spice"], tmp_path,
                     PARAMS | {"planted_couple": 100e-15}, corner="tt")
 

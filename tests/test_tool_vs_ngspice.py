@@ -25,6 +25,8 @@ SAMPLES = 40
 CODES = 64
 SETTLE_TOLERANCE = 0.10
 
+pytestmark = pytest.mark.signoff_run
+
 
 def lowered(cell):
     """A parsed cell with parameter names in lower case, as the sign-off writes them."""
@@ -96,13 +98,15 @@ def test_model_predicts_the_schematic_inl_and_rout(design, given, corner):
 # Sized at ss, the two switches are equal there within 0.2 %, so a swap moves
 # the INL curve by 0.002 LSB at ss and only tt can show it.
 SWAP_HIDDEN_AT_SS = pytest.mark.xfail(
-    strict=True, reason="Ro,n and Ro,p are equal at ss by design, so the swapped model still agrees "
-                        "(INL gap 0.0066 LSB against 0.0049 LSB)")
+    strict=True, raises=AssertionError,
+    reason="Ro,n and Ro,p are equal at ss by design, so the swapped model still agrees "
+           "(INL gap 0.0066 LSB against 0.0049 LSB)")
 # With the switches of the trimmed network, Ro,p lies within 4 % of Ro,n at
 # tt and ff as well, so the swap no longer shows at any corner.
 SWAP_HIDDEN = pytest.mark.xfail(
-    strict=True, reason="Ro,n and Ro,p of the trimmed network's switches lie within 4 % of each other at "
-                        "tt and ff, so the swapped model still agrees")
+    strict=True, raises=AssertionError,
+    reason="Ro,n and Ro,p of the trimmed network's switches lie within 4 % of each other at "
+           "tt and ff, so the swapped model still agrees")
 SWAPPED = [pytest.param("tt", marks=SWAP_HIDDEN), pytest.param("ss", marks=SWAP_HIDDEN_AT_SS),
            pytest.param("ff", marks=SWAP_HIDDEN)]
 
