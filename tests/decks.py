@@ -27,8 +27,8 @@ unset ngbehavior
 """
 
 
-def kit_lines(corner):
-    """The kit's models at one corner and its standard cell netlist, from PDK_ROOT."""
+def kit_library():
+    """The kit's combined model library and its standard cell netlist, from PDK_ROOT."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise DeckError("PDK_ROOT is not set, so the kit models cannot be read")
@@ -38,7 +38,41 @@ def kit_lines(corner):
     for path in (lib, cells):
         if not path.is_file():
             raise DeckError(f"{path} not found")
-    return [f".lib {lib} {corner}", f".include {cells}"]
+    return lib, cells
+
+
+# ngspice reads every section of a library and all of their files before it
+# keeps one, which takes about 5 s of each run. The section is written out in
+# place instead, as the sign-off writes its decks, so the same files and
+# parameters are read in the same order.
+
+def library_section(lib, section):
+    """Lines of one .lib section, with each included file named in full."""
+    lines, inside = [], False
+    for line in Path(lib).read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if not inside:
+            inside = keyword == ".lib" and words[1:] == [section]
+            continue
+        if keyword == ".endl":
+            return lines
+        if keyword == ".include" and len(words) == 2:
+            path = Path(lib).parent / words[1].strip("'\"")
+            if not path.is_file():
+                raise DeckError(f"{path}, which section {section} of {lib} includes, not found")
+            lines.append(f".include {path}")
+        elif keyword in (".lib", ".include", ".inc"):
+            raise DeckError(f"cannot read '{line}' in section {section} of {lib}")
+        else:
+            lines.append(line)
+    raise DeckError(f"{lib} holds no complete section {section}")
+
+
+def kit_lines(corner):
+    """The kit's models at one corner and its standard cell netlist."""
+    lib, cells = kit_library()
+    return library_section(lib, corner) + [f".include {cells}"]
 
 
 def run_deck(deck, cells, workdir, params, corner=None, timeout=300):

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from decks import library_section
 from gouldr import block, netlist, sizing
 from gouldr.design import Switch
 
@@ -28,7 +29,7 @@ SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 
 RUN_DECK = """\
 * gouldr_dac8 codes at tt
-.lib {lib} tt
+{models}
 .include {cells}
 .include block.spice
 .temp 27
@@ -441,7 +442,8 @@ def test_dac8_output_follows_the_code_at_tt(tmp_path, standard):
     for bit in range(8):
         alters += [f"  let level = 1.8 * (floor($code / {2 ** bit}) - 2 * floor($code / {2 ** (bit + 1)}))",
                    f"  alter vb{bit} dc = $&level"]
-    deck = RUN_DECK.format(lib=root / "libs.tech" / "combined" / "sky130.lib.spice",
+    models = library_section(root / "libs.tech" / "combined" / "sky130.lib.spice", "tt")
+    deck = RUN_DECK.format(models="\n".join(models),
                            cells=netlist.logic_spice_path(), bits=" ".join(bits),
                            sources="\n".join(f"vb{bit} b{bit} 0 0" for bit in range(8)),
                            codes=" ".join(map(str, CODES)), alters="\n".join(alters))

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from decks import library_section
 from gouldr import characterise, kit, network, sizing
 from gouldr.netlist import NFET
 
@@ -34,7 +35,7 @@ print(json.dumps({"t8": asdict(t8), "shared": asdict(shared),
 
 BIN_DECK = """\
 * one NMOS finger
-.lib {lib} {process}
+{models}
 .temp {temp}
 vg g 0 {vref}
 vd d 0 0.01
@@ -100,8 +101,8 @@ def test_b7_nmos_is_a_tenth_of_its_width_and_simulates(tmp_path):
         folder.mkdir()
         (folder / ".spiceinit").write_text("set num_threads=1\n")
         (folder / "bin.sp").write_text(BIN_DECK.format(
-            lib=lib, process=corner.process, temp=corner.temp_c, vref=corner.vref, nfet=NFET,
-            width=shrunk["finger_um"], length=shrunk["length_um"]))
+            models="\n".join(library_section(lib, corner.process)), temp=corner.temp_c, vref=corner.vref,
+            nfet=NFET, width=shrunk["finger_um"], length=shrunk["length_um"]))
         run = subprocess.run(["ngspice", "-b", "bin.sp"], cwd=folder, capture_output=True, text=True,
                              timeout=300)
         log = run.stdout + run.stderr

@@ -9,6 +9,7 @@ import subprocess
 
 import pytest
 
+from decks import library_section
 from gouldr import kit
 
 WIDTH_UM = 2.85
@@ -27,7 +28,7 @@ set num_threads=1
 
 DECK = """\
 * res_xhigh_po stripe against stripe_ohm
-.lib {lib} tt
+{models}
 x1 r0 r1 sub sky130_fd_pr__res_xhigh_po_2p85 l={length}
 vr0 r0 0 0
 vr1 r1 0 {probe}
@@ -66,8 +67,8 @@ def currents(tmp_path_factory):
 
     folder = tmp_path_factory.mktemp("stripe")
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "stripe.spice").write_text(
-        DECK.format(lib=lib, length=LENGTH_UM, probe=V_PROBE, high=V_HIGH))
+    (folder / "stripe.spice").write_text(DECK.format(models="\n".join(library_section(lib, "tt")),
+                                                    length=LENGTH_UM, probe=V_PROBE, high=V_HIGH))
     run = subprocess.run(["ngspice", "-b", "stripe.spice"], cwd=folder,
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr

@@ -9,12 +9,13 @@ import time
 
 import pytest
 
+from decks import library_section
 from gouldr import characterise, kit, network, sizing
 from gouldr.characterise import CharacteriseError
 
 SWITCH_DECK = """\
 * switch on-resistance per width
-.lib {lib} tt
+{models}
 .temp 27
 vgn gn 0 3.3
 vdn dn 0 0.01
@@ -286,7 +287,7 @@ def test_on_resistance_per_width_against_the_kit(tmp_path):
     lib = os.path.join(os.environ["PDK_ROOT"], os.environ.get("PDK", "sky130A"),
                        "libs.tech", "combined", "sky130.lib.spice")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "switch.sp").write_text(SWITCH_DECK.format(lib=lib))
+    (tmp_path / "switch.sp").write_text(SWITCH_DECK.format(models="\n".join(library_section(lib, "tt"))))
     run = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=tmp_path,
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
