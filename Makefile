@@ -9,6 +9,7 @@ HDL21_VENV   := .venv-hdl21
 BUILD        := build
 PLAIN        ?= 0
 TEST_JOBS    ?= 2
+PYTEST       := $(VENV)/bin/python -m pytest -q -n $(TEST_JOBS) --dist loadgroup
 
 ifeq ($(PLAIN),1)
 NETLIST_RUN  := $(VENV)/bin/python -m gouldr netlist --plain
@@ -17,7 +18,7 @@ NETLIST_RUN  := $(HDL21_VENV)/bin/python -m gouldr netlist
 NETLIST_DEPS := $(HDL21_VENV)/.ready
 endif
 
-.PHONY: all size mismatch netlist layout reference benches test signoff check clean
+.PHONY: all size mismatch netlist layout reference benches test test-build signoff check clean
 
 # ============================================================================
 # Build
@@ -69,7 +70,10 @@ $(HDL21_VENV)/.ready: pyproject.toml
 # Each worker runs one test at a time with its own tmp folders, and tests
 # that share one run carry one xdist_group, which keeps them on one worker.
 test: all
-	$(VENV)/bin/python -m pytest -q -n $(TEST_JOBS) --dist loadgroup
+	$(PYTEST)
+
+test-build: all
+	$(PYTEST) -m "not signoff_run"
 
 # Both verdicts print before either one fails the target. The schematic step
 # run of gouldr_dac8 at ss is the settling figure that the tool's estimate is
@@ -82,8 +86,12 @@ signoff: all
 	signoff sim signoff/dac8.toml step --corner ss --schematic || status=1; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# The tests read the schematic runs that sign-off leaves, so sign-off goes first.
-check: signoff test
+# The tests marked signoff_run read the runs that sign-off leaves, so they
+# follow it. The rest go first and fail in minutes rather than after the
+# sign-off. Beside the sign-off they would gain nothing on two cores, which
+# its own parallel runs already fill.
+check: test-build signoff
+	$(PYTEST) -m signoff_run
 
 clean:
 	rm -rf $(BUILD)

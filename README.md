@@ -19,7 +19,7 @@ These two commands do all set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | Sizes the blocks from the PDK, writes the netlists of `gouldr_unit`, `gouldr_dac8` and `gouldr_dac6` and draws the layouts of the unit and of `gouldr_dac8` into `build/` |
-| `make check` | Builds as `make` does, runs the sign-off of both blocks, then every test, and prints the open items |
+| `make check` | Builds as `make` does, runs the tests that read no sign-off run, then the sign-off of both blocks and the tests that read its runs, and prints the open items |
 
 `make size` prints the switch characterisation, the output trim search, the stripe search with each candidate's settling and yields, the choice and the budget table, and `make mismatch` the stripe mismatch study. The bench decks in `benches/` are written by `make benches` from `gouldr/bench/`, and a test holds the committed decks equal to it. The tests that compare the network model with the schematic read the runs that `signoff run signoff/dac8.toml` leaves in `build/signoff/dac8`, so `make check` runs the sign-off first.
 
