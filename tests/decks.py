@@ -27,8 +27,8 @@ unset ngbehavior
 """
 
 
-def kit_lines(corner):
-    """The kit's models at one corner and its standard cell netlist, from PDK_ROOT."""
+def kit_library():
+    """The kit's combined model library and its standard cell netlist, from PDK_ROOT."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise DeckError("PDK_ROOT is not set, so the kit models cannot be read")
@@ -38,18 +38,50 @@ def kit_lines(corner):
     for path in (lib, cells):
         if not path.is_file():
             raise DeckError(f"{path} not found")
+    return lib, cells
+
+
+# ngspice reads every section of a library and all of their files before it
+# keeps one, which takes about 5 s of each run. The section is written out in
+# place instead, as the sign-off writes its decks, so the same files and
+# parameters are read in the same order.
+
+def library_section(lib, section):
+    """Lines of one .lib section, with each included file named in full."""
+    lines, inside = [], False
+    for line in Path(lib).read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if not inside:
+            inside = keyword == ".lib" and words[1:] == [section]
+            continue
+        if keyword == ".endl":
+            return lines
+        if keyword == ".include" and len(words) == 2:
+            path = Path(lib).parent / words[1].strip("'\"")
+            if not path.is_file():
+                raise DeckError(f"{path}, which section {section} of {lib} includes, not found")
+            lines.append(f".include {path}")
+        elif keyword in (".lib", ".include", ".inc"):
+            raise DeckError(f"cannot read '{line}' in section {section} of {lib}")
+        else:
+            lines.append(line)
+    raise DeckError(f"{lib} holds no complete section {section}")
+
+
+def kit_lines(corner):
+    """The kit's models at one corner and its standard cell netlist."""
+    lib, cells = kit_library()
     # a mismatch corner draws its samples from a fixed seed, as the sign-off does
     seed = [".option seed=1"] if corner.endswith("_mm") else []
-    return [f".lib {lib} {corner}", *seed, f".include {cells}"]
+    return library_section(lib, corner) + seed + [f".include {cells}"]
 
 
 def extreme_corner(folder, process, rescap, temp):
     """A cell file that reads the kit's models at a corner whose resistors and capacitors
     take another side than the kit's own process corner (ss with res and cap high)."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise DeckError("PDK_ROOT is not set, so the kit models cannot be read")
-    combined = Path(pdk_root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    lib, cells = kit_library()
+    combined = Path(lib).parent
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{rescap}.spice",
              f"continuous/parameters_cap_{rescap}.spice"]
     files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
@@ -62,7 +94,7 @@ def extreme_corner(folder, process, rescap, temp):
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {combined / name}" for name in files]
-    lines += [f".temp {temp}", f".include {kit_lines('tt')[1].split()[1]}"]
+    lines += [f".temp {temp}", f".include {cells}"]
     path = Path(folder) / f"corner_{process}_{rescap}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
