@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from decks import DeckError, figure, read_figures, run_deck
+from gouldr.bench.shifter import FALL_NS, RISE_NS, STOP_NS, WINDOW_NS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -24,7 +25,8 @@ def nets(variant):
 
 
 def run_shifter(variant, cell, folder, **params):
-    settings = {"vdd": 3.3, "vlogic": 1.8, "cload": "2p"} | params
+    # the short case's gt3 loses its rail halfway through the hold
+    settings = {"vdd": 3.3, "vlogic": 1.8, "cload": "2p", "late_ns": (RISE_NS + FALL_NS) / 2} | params
     figures = run_deck(ROOT / "benches" / variant / "shifter.sp", [CASES / cell], folder,
                        settings, corner="tt")
     return figure(figures, "shifter_delay_ns")[0]
@@ -115,6 +117,32 @@ def test_either_side_of_the_rails(short_low, short_high, late_high, missed, tmp_
         return
     with pytest.raises(DeckError) as error:
         run_shifter("dac8", "dac8_shifter_short.spice", tmp_path, **params)
+    assert_voided(error, f"shifter: {missed} does not reach within 10 % of its rails")
+
+
+# ============================================================================
+# Either side of the holds
+# ============================================================================
+# A gate net must reach its rail before the last WINDOW_NS of the hold that
+# follows its edge. The pin's 50 % point trails the source edge by the input
+# buffer, so each case stays 0.3 ns clear of the window.
+
+@pytest.mark.parametrize("edge, hold_ns, margin, missed", [
+    ("fall", FALL_NS - RISE_NS, -0.3, None),
+    ("fall", FALL_NS - RISE_NS, +0.3, "gt15"),
+    ("rise", STOP_NS - FALL_NS, -0.3, None),
+    ("rise", STOP_NS - FALL_NS, +0.3, "gt15"),
+])
+def test_either_side_of_the_holds(edge, hold_ns, margin, missed, tmp_path):
+    delay = round(hold_ns - WINDOW_NS + margin, 3)
+    delays = {net: (0.5, 0.6) for net in nets("dac8")}
+    delays["gt15"] = (delay, 0.6) if edge == "fall" else (0.5, delay)
+    if missed is None:
+        worst, _ = run_delays("dac8", tmp_path, delays)
+        assert worst == pytest.approx(delay, abs=TOLERANCE)
+        return
+    with pytest.raises(DeckError) as error:
+        run_delays("dac8", tmp_path, delays)
     assert_voided(error, f"shifter: {missed} does not reach within 10 % of its rails")
 
 

@@ -22,23 +22,26 @@ cload  out    vss {cload}
 * vref
 * vlogic stays at 1.6 V at every corner while vref takes the corner's VREF, so
 * the pull-downs meet the latch at their weakest (vref 3.6 V at ff). vref
-* rises from 0 V over the first 20 ns, because a cold operating point at
+* rises from 0 V over the first 2 ns, because a cold operating point at
 * full VREF can land on a false root of the stripe model.
-vref vref 0 pwl(0 0 20n {vdd})
+vref vref 0 pwl(0 0 2n {vdd})
 
 * input steps
-* Every input rises at 30 ns (code 255, trim setting 7) and falls at 40 ns.
-va0  a0  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
-va1  a1  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
-va2  a2  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
-va3  a3  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
-va4  a4  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
-va5  a5  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
-va6  a6  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
-va7  a7  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
-vs0  s0  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
-vs1  s1  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
-vs2  s2  0 pwl(0 0 30n 0 30.05n 1.6 40n 1.6 40.05n 0)
+* Every input rises at 5 ns (code 255, trim setting 7) and falls at 15 ns.
+* The code is held for 10 ns, because the delays after the falling edge
+* depend on how far out and the trim have settled. A 5 ns hold moved them
+* by up to 10 ps at ss on the schematic, and 8 ns by up to 1.3 ps.
+va0  a0  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
+va1  a1  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
+va2  a2  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
+va3  a3  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
+va4  a4  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
+va5  a5  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
+va6  a6  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
+va7  a7  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
+vs0  s0  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
+vs1  s1  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
+vs2  s2  0 pwl(0 0 5n 0 5.05n 1.6 15n 1.6 15.05n 0)
 
 * input buffers
 xbuf0 a0 vss vss vlogic vlogic b0 sky130_fd_sc_hd__buf_1
@@ -63,7 +66,7 @@ xtrimbuf2 s2 vss vss vlogic vlogic trim2 sky130_fd_sc_hd__buf_1
 
 .control
 
-tran 10p 50n
+tran 10p 20n
 let half  = const.vref_level / 2
 let upper = 0.9 * const.vref_level
 let lower = 0.1 * const.vref_level
@@ -94,8 +97,8 @@ foreach net gb0 gb1 gb2 gb3 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 g
   * starts from a value that fails the check below.
   let fall_delay = -1
   let rise_delay = -1
-  meas tran fall_delay trig v($pin) val=0.8 rise=1 td=29n targ v(xdut.$net) val=$&half fall=1 td=29n
-  meas tran rise_delay trig v($pin) val=0.8 fall=1 td=39n targ v(xdut.$net) val=$&half rise=1 td=39n
+  meas tran fall_delay trig v($pin) val=0.8 rise=1 td=4n targ v(xdut.$net) val=$&half fall=1 td=4n
+  meas tran rise_delay trig v($pin) val=0.8 fall=1 td=14n targ v(xdut.$net) val=$&half rise=1 td=14n
   if (fall_delay le 0) or (rise_delay le 0)
     echo Error: shifter: $net does not follow $pin both ways
     quit 1
@@ -105,9 +108,9 @@ foreach net gb0 gb1 gb2 gb3 gt1 gt2 gt3 gt4 gt5 gt6 gt7 gt8 gt9 gt10 gt11 gt12 g
   let idle_min     = -1
   let asserted_max = const.vref_level
   let released_min = -1
-  meas tran idle_min min v(xdut.$net) from=29n to=30n
-  meas tran asserted_max max v(xdut.$net) from=39n to=40n
-  meas tran released_min min v(xdut.$net) from=49n to=50n
+  meas tran idle_min min v(xdut.$net) from=4n to=5n
+  meas tran asserted_max max v(xdut.$net) from=14n to=15n
+  meas tran released_min min v(xdut.$net) from=19n to=20n
   if (idle_min lt upper) or (asserted_max gt lower) or (released_min lt upper)
     echo Error: shifter: $net does not reach within 10 % of its rails
     quit 1

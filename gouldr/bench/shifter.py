@@ -5,10 +5,10 @@
 from .common import TRIM_BITS, buffers, dut, supplies, title
 
 VLOGIC    = 1.6
-RAMP_NS   = 20
-RISE_NS   = 30
-FALL_NS   = 40
-STOP_NS   = 50
+RAMP_NS   = 2
+RISE_NS   = 5
+FALL_NS   = 15
+STOP_NS   = 20
 EDGE_NS   = 0.05
 WINDOW_NS = 1
 STEP      = "10p"
@@ -50,6 +50,9 @@ def deck(variant):
         "* input steps",
         f"* Every input rises at {RISE_NS} ns (code {variant.codes - 1}, trim setting"
         f" {2 ** TRIM_BITS - 1}) and falls at {FALL_NS} ns.",
+        f"* The code is held for {FALL_NS - RISE_NS} ns, because the delays after the falling edge",
+        "* depend on how far out and the trim have settled. A 5 ns hold moved them",
+        "* by up to 10 ps at ss on the schematic, and 8 ns by up to 1.3 ps.",
         *[step_source(f"a{bit}") for bit in range(variant.bits)],
         *[step_source(f"s{bit}") for bit in range(TRIM_BITS)],
         "",

@@ -5,7 +5,7 @@
 * except these three:
 *
 *   gb2     rises only to short_high of vref
-*   gt3     rises only to late_high of vref after 35 ns, between the edges
+*   gt3     rises only to late_high of vref after late_ns, between the edges
 *   gtrim1  rises 0.8 ns after trim1 falls, and falls only to short_low of vref
 *
 * Where all three lie within 10 % of their rails, the shifter deck must print
@@ -15,9 +15,11 @@
 
 .subckt standin_shifter pin gate vref vlogic vss fall=0.5n rise=0.5n low=0 high=1
 * The gate is the pin inverted and scaled linearly from vlogic to vref, so its
-* 50 % point stays on the pin's wherever the time steps fall.
-bdecide decided vss v = v(vref,vss) * ({low} + ({high} - {low})
-+                     * min(1, max(0, 1 - v(pin,vss) / v(vlogic,vss))))
+* 50 % point stays on the pin's wherever the time steps fall. Only the
+* decision is delayed and vref scales it afterwards, so the gate follows the
+* vref ramp at once, as a shifter's output stage does.
+bdecide decided vss v = {low} + ({high} - {low})
++                     * min(1, max(0, 1 - v(pin,vss) / v(vlogic,vss)))
 
 * one delay line per edge
 tfall   decided vss falling vss z0=50 td={fall}
@@ -26,8 +28,8 @@ trise   decided vss rising  vss z0=50 td={rise}
 rrise   rising  vss 50
 
 * min takes the earlier fall and the later rise, max the reverse
-bgate   gate vss v = {fall <= rise} ? min(v(falling,vss), v(rising,vss))
-+                                   : max(v(falling,vss), v(rising,vss))
+bgate   gate vss v = v(vref,vss) * ({fall <= rise} ? min(v(falling,vss), v(rising,vss))
++                                                 : max(v(falling,vss), v(rising,vss)))
 .ends
 
 .subckt gouldr_dac8 b0 b1 b2 b3 b4 b5 b6 b7 trim0 trim1 trim2 out vref vlogic vss
@@ -37,7 +39,7 @@ xshift_b2     b2    gb2    vref vlogic vss standin_shifter fall=0.5n rise=0.6n h
 xshift_b3     b3    gb3    vref vlogic vss standin_shifter fall=0.5n rise=0.6n
 xshift_t1     b7    gt1    vref vlogic vss standin_shifter fall=0.5n rise=0.6n
 xshift_t2     b7    gt2    vref vlogic vss standin_shifter fall=0.5n rise=0.6n
-blate  late  vss v = v(vref,vss) * (time < 35e-9 ? 1 : {late_high})
+blate  late  vss v = v(vref,vss) * (time < {late_ns} * 1e-9 ? 1 : {late_high})
 xshift_t3     b7    gt3    late vlogic vss standin_shifter fall=0.5n rise=0.6n
 xshift_t4     b7    gt4    vref vlogic vss standin_shifter fall=0.5n rise=0.6n
 xshift_t5     b7    gt5    vref vlogic vss standin_shifter fall=0.5n rise=0.6n

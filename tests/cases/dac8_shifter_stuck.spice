@@ -7,9 +7,11 @@
 
 .subckt standin_shifter pin gate vref vlogic vss fall=0.5n rise=0.5n low=0 high=1
 * The gate is the pin inverted and scaled linearly from vlogic to vref, so its
-* 50 % point stays on the pin's wherever the time steps fall.
-bdecide decided vss v = v(vref,vss) * ({low} + ({high} - {low})
-+                     * min(1, max(0, 1 - v(pin,vss) / v(vlogic,vss))))
+* 50 % point stays on the pin's wherever the time steps fall. Only the
+* decision is delayed and vref scales it afterwards, so the gate follows the
+* vref ramp at once, as a shifter's output stage does.
+bdecide decided vss v = {low} + ({high} - {low})
++                     * min(1, max(0, 1 - v(pin,vss) / v(vlogic,vss)))
 
 * one delay line per edge
 tfall   decided vss falling vss z0=50 td={fall}
@@ -18,8 +20,8 @@ trise   decided vss rising  vss z0=50 td={rise}
 rrise   rising  vss 50
 
 * min takes the earlier fall and the later rise, max the reverse
-bgate   gate vss v = {fall <= rise} ? min(v(falling,vss), v(rising,vss))
-+                                   : max(v(falling,vss), v(rising,vss))
+bgate   gate vss v = v(vref,vss) * ({fall <= rise} ? min(v(falling,vss), v(rising,vss))
++                                                 : max(v(falling,vss), v(rising,vss)))
 .ends
 
 .subckt gouldr_dac8 b0 b1 b2 b3 b4 b5 b6 b7 trim0 trim1 trim2 out vref vlogic vss
