@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# test_transient_path.py : benches on their transient path at a 3.6 V vref
+# test_transient_path.py : benches at a 3.6 V vref, dipped and transient
 # ----------------------------------------------------------------------------
 
+import re
 import subprocess
 from math import log
 from pathlib import Path
@@ -11,7 +12,7 @@ import pytest
 
 import decks
 from decks import DeckError, figure, read_figures, run_deck
-from test_static_deck import NOTHING_PLANTED
+from test_static_deck import NOTHING_PLANTED, garbled
 from test_supply_deck import TONE_HZ, rejection
 from test_trim_rule import settings
 
@@ -36,14 +37,40 @@ def logs(monkeypatch):
     return captured
 
 
-def run_bench(bench, variant, cell, folder, **extra):
-    params = {"vdd": VREF, "vlogic": 1.8, "cload": "2p", "dnl_limit": 0.5} | extra
-    return run_deck(ROOT / "benches" / variant / f"{bench}.sp", [CASES / cell], folder, params, corner="tt")
+def forced(bench, variant, folder):
+    """The bench deck with its transient path taken from the start."""
+    text = (ROOT / "benches" / variant / f"{bench}.sp").read_text()
+    assert text.count("\nlet transient = 0\n") == 1
+    path = Path(folder) / "forced" / f"{bench}.sp"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(text.replace("\nlet transient = 0\n", "\nlet transient = 1\n"))
+    return path
+
+
+def run_bench(bench, variant, cell, folder, deck=None, vref=VREF, **extra):
+    """Figures of a bench on its transient path, or of the given deck as it runs."""
+    params = {"vdd": vref, "vlogic": 1.8, "cload": "2p", "dnl_limit": 0.5} | extra
+    deck = deck or forced(bench, variant, folder)
+    return run_deck(deck, [CASES / cell], folder, params, corner="tt")
+
+
+def committed(bench, variant):
+    return ROOT / "benches" / variant / f"{bench}.sp"
 
 
 def assert_transient(logs):
     # uic is used only by the transient path
     assert logs and "skipped by 'uic'" in logs[-1]
+
+
+def sweep_rows(log):
+    return {int(count) for count in re.findall(r"No. of Data Rows : (\d+)", log)}
+
+
+def assert_dipped(logs, *counts):
+    # every dc sweep takes 16 points from one whole value to the next
+    assert logs and "skipped by 'uic'" not in logs[-1] and "transient staircase" not in logs[-1]
+    assert sweep_rows(logs[-1]) == {(count - 1 + 10) * 16 + 1 for count in counts}
 
 
 # ============================================================================
@@ -158,3 +185,88 @@ def test_cross_term_is_rebuilt_in_the_transient(tmp_path, logs):
     codes = np.arange(256)
     curve = np.loadtxt(tmp_path / "static_vout.txt")[:, 1] * 256 / VREF
     assert np.allclose(curve, codes + 0.5 - 0.1 * (codes // 16) * (codes % 16) / 15, rtol=0, atol=1e-5)
+
+
+# ============================================================================
+# Dipped dc path
+# ============================================================================
+
+def test_ideal_network_on_the_dipped_path(tmp_path, logs):
+    figures = run_bench("static", "dac8", "dac8_ideal.spice", tmp_path, deck=committed("static", "dac8"))
+
+    assert_dipped(logs, 46)
+    for name in ("inl_lsb", "dnl_lsb", "zero_error_lsb", "full_scale_lsb", "inl_mid_lsb"):
+        assert figure(figures, name)[0] == pytest.approx(0, abs=1e-6), name
+    curve = np.loadtxt(tmp_path / "static_vout.txt")
+    assert np.allclose(curve[:, 1], VREF * (np.arange(256) + 0.5) / 256, rtol=1e-7)
+
+
+@pytest.mark.parametrize("vref, rows", [(3.4, 34 + 9), (3.41, (34 + 9) * 16)])
+def test_dips_start_just_above_3_4_volt(vref, rows, tmp_path, logs):
+    figures = run_bench("static", "dac6", "dac6_ideal.spice", tmp_path, deck=committed("static", "dac6"), vref=vref)
+
+    assert "skipped by 'uic'" not in logs[-1]
+    assert sweep_rows(logs[-1]) == {rows + 1}
+    assert figure(figures, "inl_lsb")[0] == pytest.approx(0, abs=1e-6)
+    curve = np.loadtxt(tmp_path / "static_vout.txt")
+    assert np.allclose(curve[:, 1], vref * (np.arange(64) + 0.5) / 64, rtol=1e-7)
+
+
+def test_guards_read_only_points_at_full_vref(tmp_path, logs):
+    # out leaves the rails and vref gives 10 mA at every point of every dip
+    figures = run_bench("static", "dac8", "dac8_dip_outside.spice", tmp_path, deck=committed("static", "dac8"))
+
+    assert_dipped(logs, 46)
+    assert figure(figures, "inl_lsb")[0] == pytest.approx(0, abs=1e-6)
+    assert figure(figures, "full_scale_lsb")[0] == pytest.approx(0, abs=1e-5)
+
+
+def test_selection_on_the_dipped_path(tmp_path, logs):
+    routs = dict(zip([f"s{setting}" for setting in range(8)],
+                     [1180, 1130, 1080, 1030, 990, 960, 930, 900]))
+    figures = run_bench("rout", "dac8", "dac8_trim.spice", tmp_path, deck=committed("rout", "dac8"),
+                        **settings(**routs))
+
+    assert_dipped(logs, 8, 46)
+    assert figure(figures, "trim_setting") == [4]
+    assert figure(figures, "trim_rout_ohm")[0] == pytest.approx(990, rel=1e-5)
+    assert figure(figures, "rout_min_ohm")[0] == pytest.approx(990, rel=1e-5)
+    assert figure(figures, "rout_max_ohm")[0] == pytest.approx(990, rel=1e-5)
+
+
+def test_garbled_measured_code_fails_on_the_dipped_path(tmp_path, logs):
+    deck = garbled("dac8", tmp_path, "static", 31, 16)
+    with pytest.raises(DeckError) as error:
+        run_bench("static", "dac8", "dac8_ideal.spice", tmp_path, deck=deck)
+
+    assert_dipped(logs, 46)
+    assert "static: the sweep behind vout does not hold each measured code once" in str(error.value)
+    assert read_figures(error.value.stdout) == {}
+
+
+def test_read_between_whole_codes_fails(tmp_path, logs):
+    # each read taken one sweep point after its code
+    text = committed("static", "dac8").read_text()
+    line = "  let full = (point + 10) * dip_steps\n"
+    assert text.count(line) == 1
+    deck = tmp_path / "shifted" / "static.sp"
+    deck.parent.mkdir()
+    deck.write_text(text.replace(line, "  let full = (point + 10) * dip_steps + 1\n"))
+    with pytest.raises(DeckError) as error:
+        run_bench("static", "dac8", "dac8_ideal.spice", tmp_path, deck=deck)
+
+    assert "static: the code sweep is not read at whole values at full vref" in str(error.value)
+    assert read_figures(error.value.stdout) == {}
+
+
+def test_dipped_sweep_that_stops_short_fails(tmp_path, logs):
+    # the dac6 stand-in without a solution, moved to code 36 (u 9, l 0)
+    cell = tmp_path / "dac6_no_solution_36.spice"
+    cell.write_text((CASES / "dac6_no_solution.spice").read_text().replace("- 37)", "- 36)"))
+    with pytest.raises(DeckError) as error:
+        run_bench("static", "dac6", cell, tmp_path, deck=committed("static", "dac6"))
+
+    assert "skipped by 'uic'" not in logs[-1]
+    assert "static: the code sweep stopped short" in str(error.value)
+    assert read_figures(error.value.stdout) == {}
+

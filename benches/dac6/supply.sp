@@ -25,7 +25,8 @@ cload  out    vss {cload}
 vcode code 0 19
 vsel  sel  0 0
 vramp ramp 0 dc 0 pwl(0 -10 20n 0)
-bvref vref 0 v = {vdd} * min(1, max(0, (min(v(ramp), v(sel)) + 10) / 10))
+vdip  dip  0 0
+bvref vref 0 v = ({vdd} - v(dip) * (1 - cos(2 * pi * v(code)) * cos(2 * pi * v(sel))) / 2) * min(1, max(0, (min(v(ramp), v(sel)) + 10) / 10))
 bindex index 0 v = floor(max(v(code), 0) + 0.5)
 bword  word  0 v = pwl(v(index), 0, 0, 1, 1, 2, 3, 3, 2, 4, 4, 5, 7, 6, 11, 7, 8, 8, 12, 9, 15, 10, 19, 11, 16, 12, 20, 13, 23, 14, 27, 15, 24, 16, 28, 17, 31, 18, 35, 19, 32, 20, 36, 21, 39, 22, 43, 23, 40, 24, 44, 25, 47, 26, 51, 27, 48, 28, 52, 29, 55, 30, 59, 31, 56, 32, 60, 33, 63)
 ba0 a0 0 v = {vlogic} * (floor((max(v(word), 0) + 0.5) / 1) - 2 * floor((max(v(word), 0) + 0.5) / 2))
@@ -74,8 +75,7 @@ itest vss out dc 0
 .control
 
 * path
-* The dc sweeps are voided at ff, so above a vref of 3.4 V the bench sweeps
-* in transients that start from rest.
+* The transient staircase runs only where a dc sweep has left its branch.
 let good = 0
 let good = const.vref_level gt 0
 if good eq 0
@@ -83,31 +83,88 @@ if good eq 0
   quit 1
 end
 let transient = 0
-let transient = const.vref_level ge 3.4
 
 * trim setting
 * Each setting's Rout at mid-scale is the rise of out for the test current.
 * The settings are taken in Gray order. The nearest to 1 kOhm is chosen,
 * and of two at the same distance the lower setting.
 if transient eq 0
-dc vsel -10 7 1
-if length(v(out)) ne 18
+let good = 0
+let good = const.vref_level gt 0
+if good eq 0
+  echo Error: supply: vref_level cannot be read
+  quit 1
+end
+let dip_on = 0
+let dip_on = const.vref_level gt 3.4
+let dip_steps = 1 + 15 * dip_on
+let dip_step = 1 / dip_steps
+let dip_depth = dip_on * (const.vref_level - 3.0)
+alter vdip dc = $&dip_depth
+dc vsel -10 7 $&dip_step
+alter vdip dc = 0
+let good = 0
+let good = length(v(out)) eq 17 * dip_steps + 1
+if good eq 0
   echo Error: supply: the first trim sweep stopped short
   quit 1
 end
-let trim_base = v(out)[10,17]
+let trim_base = vector(8)
+let misread = 0
+let point = 0
+while point lt 8
+  let full = (point + 10) * dip_steps
+  let trim_base[point] = v(out)[full]
+  let misread = misread + abs(v(sel)[full] - point) + abs(v(vref)[full] - const.vref_level)
+  let point = point + 1
+end
+let good = 0
+let good = misread lt 1u
+if good eq 0
+  echo Error: supply: the first trim sweep is not read at whole values at full vref
+  quit 1
+end
 set trim_plot = $curplot
 alter itest dc = 10u
-dc vsel -10 7 1
-if length(v(out)) ne 18
+let good = 0
+let good = const.vref_level gt 0
+if good eq 0
+  echo Error: supply: vref_level cannot be read
+  quit 1
+end
+let dip_on = 0
+let dip_on = const.vref_level gt 3.4
+let dip_steps = 1 + 15 * dip_on
+let dip_step = 1 / dip_steps
+let dip_depth = dip_on * (const.vref_level - 3.0)
+alter vdip dc = $&dip_depth
+dc vsel -10 7 $&dip_step
+alter vdip dc = 0
+let good = 0
+let good = length(v(out)) eq 17 * dip_steps + 1
+if good eq 0
   echo Error: supply: the second trim sweep stopped short
   quit 1
 end
-let trim_moved = v(out)[10,17]
+let trim_moved = vector(8)
+let iref_codes = vector(8)
+let misread = 0
+let point = 0
+while point lt 8
+  let full = (point + 10) * dip_steps
+  let trim_moved[point] = v(out)[full]
+  let iref_codes[point] = -bvref#branch[full]
+  let misread = misread + abs(v(sel)[full] - point) + abs(v(vref)[full] - const.vref_level)
+  let point = point + 1
+end
+let good = 0
+let good = misread lt 1u
+if good eq 0
+  echo Error: supply: the second trim sweep is not read at whole values at full vref
+  quit 1
+end
+let trim_top = v(vref)[10 * dip_steps]
 alter itest dc = 0
-let iref = -bvref#branch
-let iref_codes = iref[10,17]
-let trim_top = v(vref)[10]
 let trim_base = {$trim_plot}.trim_base
 * branch check
 * A dc sweep that lands on a false root of the stripe model runs again as

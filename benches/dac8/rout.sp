@@ -25,7 +25,8 @@ cload  out    vss {cload}
 * path the sweep index steps up by one every two holds.
 vcode code 0 0
 vsel  sel  0 0
-bvref vref 0 v = {vdd} * min(1, max(0, (min(v(code), v(sel)) + 10) / 10))
+vdip  dip  0 0
+bvref vref 0 v = ({vdd} - v(dip) * (1 - cos(2 * pi * v(code)) * cos(2 * pi * v(sel))) / 2) * min(1, max(0, (min(v(code), v(sel)) + 10) / 10))
 bindex index 0 v = floor(max(v(code) + {staircase} * min(45, max(0, floor((time - 200.5n) / 80n))), 0) + 0.5)
 bword  word  0 v = pwl(v(index), 0, 0, 1, 1, 2, 3, 3, 2, 4, 6, 5, 7, 6, 5, 7, 4, 8, 12, 9, 13, 10, 15, 11, 14, 12, 10, 13, 11, 14, 9, 15, 8, 16, 16, 17, 31, 18, 47, 19, 32, 20, 48, 21, 63, 22, 79, 23, 64, 24, 80, 25, 95, 26, 111, 27, 96, 28, 112, 29, 127, 30, 143, 31, 128, 32, 144, 33, 159, 34, 175, 35, 160, 36, 176, 37, 191, 38, 207, 39, 192, 40, 208, 41, 223, 42, 239, 43, 224, 44, 240, 45, 255)
 ba0 a0 0 v = {vlogic} * (floor((max(v(word), 0) + 0.5) / 1) - 2 * floor((max(v(word), 0) + 0.5) / 2))
@@ -90,8 +91,7 @@ itest vss out dc 0
 .control
 
 * path
-* The dc sweeps are voided at ff, so above a vref of 3.4 V the bench sweeps
-* in transients that start from rest.
+* The transient staircase runs only where a dc sweep has left its branch.
 let good = 0
 let good = const.vref_level gt 0
 if good eq 0
@@ -99,7 +99,6 @@ if good eq 0
   quit 1
 end
 let transient = 0
-let transient = const.vref_level ge 3.4
 
 * trim setting
 * Each setting's Rout at mid-scale is the rise of out for the test current.
@@ -107,24 +106,82 @@ let transient = const.vref_level ge 3.4
 * and of two at the same distance the lower setting.
 if transient eq 0
 alter vcode dc = 31
-dc vsel -10 7 1
-if length(v(out)) ne 18
+let good = 0
+let good = const.vref_level gt 0
+if good eq 0
+  echo Error: rout: vref_level cannot be read
+  quit 1
+end
+let dip_on = 0
+let dip_on = const.vref_level gt 3.4
+let dip_steps = 1 + 15 * dip_on
+let dip_step = 1 / dip_steps
+let dip_depth = dip_on * (const.vref_level - 3.0)
+alter vdip dc = $&dip_depth
+dc vsel -10 7 $&dip_step
+alter vdip dc = 0
+let good = 0
+let good = length(v(out)) eq 17 * dip_steps + 1
+if good eq 0
   echo Error: rout: the first trim sweep stopped short
   quit 1
 end
-let trim_base = v(out)[10,17]
+let trim_base = vector(8)
+let misread = 0
+let point = 0
+while point lt 8
+  let full = (point + 10) * dip_steps
+  let trim_base[point] = v(out)[full]
+  let misread = misread + abs(v(sel)[full] - point) + abs(v(vref)[full] - const.vref_level)
+  let point = point + 1
+end
+let good = 0
+let good = misread lt 1u
+if good eq 0
+  echo Error: rout: the first trim sweep is not read at whole values at full vref
+  quit 1
+end
 set trim_plot = $curplot
 alter itest dc = 10u
-dc vsel -10 7 1
-if length(v(out)) ne 18
+let good = 0
+let good = const.vref_level gt 0
+if good eq 0
+  echo Error: rout: vref_level cannot be read
+  quit 1
+end
+let dip_on = 0
+let dip_on = const.vref_level gt 3.4
+let dip_steps = 1 + 15 * dip_on
+let dip_step = 1 / dip_steps
+let dip_depth = dip_on * (const.vref_level - 3.0)
+alter vdip dc = $&dip_depth
+dc vsel -10 7 $&dip_step
+alter vdip dc = 0
+let good = 0
+let good = length(v(out)) eq 17 * dip_steps + 1
+if good eq 0
   echo Error: rout: the second trim sweep stopped short
   quit 1
 end
-let trim_moved = v(out)[10,17]
+let trim_moved = vector(8)
+let iref_codes = vector(8)
+let misread = 0
+let point = 0
+while point lt 8
+  let full = (point + 10) * dip_steps
+  let trim_moved[point] = v(out)[full]
+  let iref_codes[point] = -bvref#branch[full]
+  let misread = misread + abs(v(sel)[full] - point) + abs(v(vref)[full] - const.vref_level)
+  let point = point + 1
+end
+let good = 0
+let good = misread lt 1u
+if good eq 0
+  echo Error: rout: the second trim sweep is not read at whole values at full vref
+  quit 1
+end
+let trim_top = v(vref)[10 * dip_steps]
 alter itest dc = 0
-let iref = -bvref#branch
-let iref_codes = iref[10,17]
-let trim_top = v(vref)[10]
 let trim_base = {$trim_plot}.trim_base
 * branch check
 * A dc sweep that lands on a false root of the stripe model runs again as
@@ -218,24 +275,82 @@ alter vsel dc = $trim_index
 
 * both sweeps at that setting
 if transient eq 0
-dc vcode -10 45 1
-if length(v(out)) ne 56
-  echo Error: rout: the first sweep stopped short of its last code
+let good = 0
+let good = const.vref_level gt 0
+if good eq 0
+  echo Error: rout: vref_level cannot be read
   quit 1
 end
-let base  = v(out)[10,55]
+let dip_on = 0
+let dip_on = const.vref_level gt 3.4
+let dip_steps = 1 + 15 * dip_on
+let dip_step = 1 / dip_steps
+let dip_depth = dip_on * (const.vref_level - 3.0)
+alter vdip dc = $&dip_depth
+dc vcode -10 45 $&dip_step
+alter vdip dc = 0
+let good = 0
+let good = length(v(out)) eq 55 * dip_steps + 1
+if good eq 0
+  echo Error: rout: the first code sweep stopped short
+  quit 1
+end
+let base = vector(46)
+let misread = 0
+let point = 0
+while point lt 46
+  let full = (point + 10) * dip_steps
+  let base[point] = v(out)[full]
+  let misread = misread + abs(v(code)[full] - point) + abs(v(vref)[full] - const.vref_level)
+  let point = point + 1
+end
+let good = 0
+let good = misread lt 1u
+if good eq 0
+  echo Error: rout: the first code sweep is not read at whole values at full vref
+  quit 1
+end
 set base_plot = $curplot
 alter itest dc = 10u
-dc vcode -10 45 1
-if length(v(out)) ne 56
-  echo Error: rout: the second sweep stopped short of its last code
+let good = 0
+let good = const.vref_level gt 0
+if good eq 0
+  echo Error: rout: vref_level cannot be read
   quit 1
 end
-let moved = v(out)[10,55]
+let dip_on = 0
+let dip_on = const.vref_level gt 3.4
+let dip_steps = 1 + 15 * dip_on
+let dip_step = 1 / dip_steps
+let dip_depth = dip_on * (const.vref_level - 3.0)
+alter vdip dc = $&dip_depth
+dc vcode -10 45 $&dip_step
+alter vdip dc = 0
+let good = 0
+let good = length(v(out)) eq 55 * dip_steps + 1
+if good eq 0
+  echo Error: rout: the second code sweep stopped short
+  quit 1
+end
+let moved = vector(46)
+let iref_codes = vector(46)
+let misread = 0
+let point = 0
+while point lt 46
+  let full = (point + 10) * dip_steps
+  let moved[point] = v(out)[full]
+  let iref_codes[point] = -bvref#branch[full]
+  let misread = misread + abs(v(code)[full] - point) + abs(v(vref)[full] - const.vref_level)
+  let point = point + 1
+end
+let good = 0
+let good = misread lt 1u
+if good eq 0
+  echo Error: rout: the second code sweep is not read at whole values at full vref
+  quit 1
+end
+let vref_top = v(vref)[10 * dip_steps]
 let base  = {$base_plot}.base
-let vref_top = v(vref)[10]
-let iref = -bvref#branch
-let iref_codes = iref[10,55]
 * branch check
 * A dc sweep that lands on a false root of the stripe model runs again as
 * the transient staircase from rest (dac8 sample 7 and dac6 sample 20).

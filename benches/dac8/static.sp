@@ -35,7 +35,8 @@ vcode code 0 0
 * the setting cannot move it. The bench holds the trim design's default
 * setting 2, which is point 3 of the Gray order on vsel.
 vsel  sel  0 3
-bvref vref 0 v = {vdd} * min(1, max(0, (min(v(code), v(sel)) + 10) / 10))
+vdip  dip  0 0
+bvref vref 0 v = ({vdd} - v(dip) * (1 - cos(2 * pi * v(code)) * cos(2 * pi * v(sel))) / 2) * min(1, max(0, (min(v(code), v(sel)) + 10) / 10))
 bindex index 0 v = floor(max(v(code) + {staircase} * min(45, max(0, floor((time - 200.5n) / 40n))), 0) + 0.5)
 bword  word  0 v = pwl(v(index), 0, 0, 1, 1, 2, 3, 3, 2, 4, 6, 5, 7, 6, 5, 7, 4, 8, 12, 9, 13, 10, 15, 11, 14, 12, 10, 13, 11, 14, 9, 15, 8, 16, 16, 17, 31, 18, 47, 19, 32, 20, 48, 21, 63, 22, 79, 23, 64, 24, 80, 25, 95, 26, 111, 27, 96, 28, 112, 29, 127, 30, 143, 31, 128, 32, 144, 33, 159, 34, 175, 35, 160, 36, 176, 37, 191, 38, 207, 39, 192, 40, 208, 41, 223, 42, 239, 43, 224, 44, 240, 45, 255)
 ba0 a0 0 v = {vlogic} * (floor((max(v(word), 0) + 0.5) / 1) - 2 * floor((max(v(word), 0) + 0.5) / 2))
@@ -90,8 +91,7 @@ xtrimbuf2 s2 vss vss vlogic vlogic trim2 sky130_fd_sc_hd__buf_1
 .control
 
 * path
-* The dc sweeps are voided at ff, so above a vref of 3.4 V the bench sweeps
-* in transients that start from rest.
+* The transient staircase runs only where a dc sweep has left its branch.
 let good = 0
 let good = const.vref_level gt 0
 if good eq 0
@@ -99,21 +99,48 @@ if good eq 0
   quit 1
 end
 let transient = 0
-let transient = const.vref_level ge 3.4
 set trim_index = 3
 
 * sweep
 if transient eq 0
-dc vcode -10 45 1
-let swept  = v(out)[10,55]
-let points = length(swept)
-if points ne 46
-  echo Error: static: the sweep stopped after $&points of 46 codes
+let good = 0
+let good = const.vref_level gt 0
+if good eq 0
+  echo Error: static: vref_level cannot be read
   quit 1
 end
-let vref_top = v(vref)[10]
-let iref = -bvref#branch
-let iref_codes = iref[10,55]
+let dip_on = 0
+let dip_on = const.vref_level gt 3.4
+let dip_steps = 1 + 15 * dip_on
+let dip_step = 1 / dip_steps
+let dip_depth = dip_on * (const.vref_level - 3.0)
+alter vdip dc = $&dip_depth
+dc vcode -10 45 $&dip_step
+alter vdip dc = 0
+let good = 0
+let good = length(v(out)) eq 55 * dip_steps + 1
+if good eq 0
+  echo Error: static: the code sweep stopped short
+  quit 1
+end
+let swept = vector(46)
+let iref_codes = vector(46)
+let misread = 0
+let point = 0
+while point lt 46
+  let full = (point + 10) * dip_steps
+  let swept[point] = v(out)[full]
+  let iref_codes[point] = -bvref#branch[full]
+  let misread = misread + abs(v(code)[full] - point) + abs(v(vref)[full] - const.vref_level)
+  let point = point + 1
+end
+let good = 0
+let good = misread lt 1u
+if good eq 0
+  echo Error: static: the code sweep is not read at whole values at full vref
+  quit 1
+end
+let vref_top = v(vref)[10 * dip_steps]
 * branch check
 * A dc sweep that lands on a false root of the stripe model runs again as
 * the transient staircase from rest (dac8 sample 7 and dac6 sample 20).

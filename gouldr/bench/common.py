@@ -10,14 +10,23 @@ TEST_CURRENT = "10u"
 RAMP_POINTS  = 10
 VREF_MAX_MA  = 3
 
-# transient path
+# dipped sweeps
 # Once a MOS device holds 3.5 V, ngspice lets its next Newton iterate rise to
-# three times that plus 2 V, where below 3.5 V it stops at 4 V. With vref at
-# 3.6 V some stripe of the kit's resistor is then driven past its pole at a
-# code change, and every dc sweep at ff ends in an overflow or on a false
-# root. Above the tt corner's 3.3 V the benches take their sweeps as
-# transients that start from rest.
-TRANSIENT_VREF = 3.4
+# three times that plus 2 V, where below 3.5 V it stops at 4 V, and the first
+# iterate at each point of a dc sweep is extrapolated from the two points
+# before. At VREF 3.6 V a level shifter flip, or a step of vref that the
+# extrapolation does not foresee, then drives the binary ladder nodes to about
+# 1e10 V, where the stripes' current saturates against the shunt and ngspice
+# accepts a false root. Above 3.4 V each whole value of the swept code or
+# setting is therefore reached through a dip of vref to 3.0 V, shaped as a
+# cosine over 16 sweep points, so the code changes at 3.0 V, the extrapolation
+# stays within 0.05 V of vref, and each value is read at full VREF. Eight
+# points per code left the branch at ff, twelve and sixteen did not.
+DIP_ABOVE = 3.4
+DIP_VREF  = 3.0
+DIP_STEPS = 16          # a power of two, so that the sweep adds its steps exactly
+
+# transient path
 RISE_NS        = 200    # vref ramp from 0 V, slow enough that out follows it with every switch off
 HOLD_NS        = 40     # settles out to within 5e-6 LSB at tt and ss, where 30 ns leaves 5e-5 LSB
 EDGE_NS        = 1      # edges of the trim and test sources
@@ -110,9 +119,16 @@ def bit_of(node, bit):
 
 
 def reference(ramp="code", level="{vdd}"):
-    """vref, rising from 0 V while the ramp node or the trim selection passes -10 to 0."""
-    return (f"bvref vref 0 v = {level} * min(1, max(0, (min(v({ramp}), v(sel)) + {RAMP_POINTS})"
-            f" / {RAMP_POINTS}))")
+    """vref, rising from 0 V while the ramp node or the trim selection passes -10 to 0.
+
+    Between whole values of code and sel it dips by the voltage on dip, which
+    is 0 V except in the dc sweeps of dipped_sweep().
+    """
+    return "\n".join([
+        "vdip  dip  0 0",
+        f"bvref vref 0 v = ({level} - v(dip) * (1 - cos(2 * pi * v(code)) * cos(2 * pi * v(sel))) / 2)"
+        f" * min(1, max(0, (min(v({ramp}), v(sel)) + {RAMP_POINTS}) / {RAMP_POINTS}))",
+    ])
 
 
 def ramp_source(ns):
@@ -297,14 +313,12 @@ def test_pulse():
 
 
 def transient_switch(bench):
-    """Control lines that set the flag transient where vref reaches TRANSIENT_VREF."""
+    """Control lines that start the bench on its dc path, with the flag transient clear."""
     return "\n".join([
         "* path",
-        "* The dc sweeps are voided at ff, so above a vref of 3.4 V the bench sweeps",
-        "* in transients that start from rest.",
+        "* The transient staircase runs only where a dc sweep has left its branch.",
         *require(bench, "const.vref_level gt 0", "vref_level cannot be read"),
         "let transient = 0",
-        f"let transient = const.vref_level ge {TRANSIENT_VREF}",
     ])
 
 
@@ -415,31 +429,55 @@ def fallback(bench, variant, low, high, top, positive, what):
 
 def dc_selection(variant, bench, hold):
     """Two warm sweeps over the settings, without and with the test current."""
-    settings = variant.settings
-    points = RAMP_POINTS + settings
-    last = points - 1
+    last = variant.settings - 1
     lines = [hold] if hold else []
     lines += [
-        f"dc vsel -{RAMP_POINTS} {settings - 1} 1",
-        f"if length(v(out)) ne {points}",
-        f"  echo Error: {bench}: the first trim sweep stopped short",
-        "  quit 1",
-        "end",
-        f"let trim_base = v(out)[{RAMP_POINTS},{last}]",
+        dipped_sweep(bench, "vsel", "sel", last, "first trim sweep", [("trim_base", "v(out)")]),
         "set trim_plot = $curplot",
         f"alter itest dc = {TEST_CURRENT}",
-        f"dc vsel -{RAMP_POINTS} {settings - 1} 1",
-        f"if length(v(out)) ne {points}",
-        f"  echo Error: {bench}: the second trim sweep stopped short",
-        "  quit 1",
-        "end",
-        f"let trim_moved = v(out)[{RAMP_POINTS},{last}]",
+        dipped_sweep(bench, "vsel", "sel", last, "second trim sweep",
+                     [("trim_moved", "v(out)"), ("iref_codes", "-bvref#branch")], top="trim_top"),
         "alter itest dc = 0",
-        "let iref = -bvref#branch",
-        f"let iref_codes = iref[{RAMP_POINTS},{last}]",
-        f"let trim_top = v(vref)[{RAMP_POINTS}]",
         "let trim_base = {$trim_plot}.trim_base",
     ]
+    return "\n".join(lines)
+
+
+def dipped_sweep(bench, source, node, last, what, reads, top=None):
+    """Control lines of one warm dc sweep of source from -10 to last, read at each whole value.
+
+    reads holds pairs of a vector and the expression that it takes at each
+    whole value from 0 to last, and top, when given, names the vector that
+    takes vref at the first of them. Above DIP_ABOVE the sweep takes DIP_STEPS
+    points from one whole value to the next, with vref dipping between them
+    (reference()). The run is voided when the sweep stops short, or when a
+    read is not at a whole value of node with vref at the corner's VREF.
+    """
+    count = last + 1
+    lines = [
+        *require(bench, "const.vref_level gt 0", "vref_level cannot be read"),
+        "let dip_on = 0",
+        f"let dip_on = const.vref_level gt {DIP_ABOVE}",
+        f"let dip_steps = 1 + {DIP_STEPS - 1} * dip_on",
+        "let dip_step = 1 / dip_steps",
+        f"let dip_depth = dip_on * (const.vref_level - {DIP_VREF})",
+        "alter vdip dc = $&dip_depth",
+        f"dc {source} -{RAMP_POINTS} {last} $&dip_step",
+        "alter vdip dc = 0",
+        *require(bench, f"length(v(out)) eq {last + RAMP_POINTS} * dip_steps + 1", f"the {what} stopped short"),
+        *[f"let {vector} = vector({count})" for vector, _ in reads],
+        "let misread = 0",
+        "let point = 0",
+        f"while point lt {count}",
+        f"  let full = (point + {RAMP_POINTS}) * dip_steps",
+        *[f"  let {vector}[point] = {expression}[full]" for vector, expression in reads],
+        f"  let misread = misread + abs(v({node})[full] - point) + abs(v(vref)[full] - const.vref_level)",
+        "  let point = point + 1",
+        "end",
+        *require(bench, "misread lt 1u", f"the {what} is not read at whole values at full vref"),
+    ]
+    if top:
+        lines.append(f"let {top} = v(vref)[{RAMP_POINTS} * dip_steps]")
     return "\n".join(lines)
 
 

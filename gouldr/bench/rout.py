@@ -2,26 +2,14 @@
 # rout.py : output resistance bench
 # ----------------------------------------------------------------------------
 
-from .common import (NEWTON, RAMP_POINTS, READ_NS, TEST_CURRENT, buffers, code_bits, code_transient, current_guard,
+from .common import (NEWTON, READ_NS, TEST_CURRENT, buffers, code_bits, code_transient, current_guard, dipped_sweep,
                      dut, fallback, print_trim, rails_guard, read_levels, rebuild, reference, select_trim,
                      staircase_ns, staircase_source, supplies, sweep_index, sweep_points, title, transient_switch,
                      trim_bits)
 
 
-def sweep(variant, which):
-    points = sweep_points(variant)
-    return "\n".join([
-        f"dc vcode -{RAMP_POINTS} {points - 1} 1",
-        f"if length(v(out)) ne {points + RAMP_POINTS}",
-        f"  echo Error: rout: the {which} sweep stopped short of its last code",
-        "  quit 1",
-        "end",
-    ])
-
-
 def deck(variant):
     points = sweep_points(variant)
-    first, final = RAMP_POINTS, RAMP_POINTS + points - 1
     stop = staircase_ns(points, 2)
     return "\n".join([
         title(variant, "rout", f"output resistance rebuilt from {points} measured codes",
@@ -66,16 +54,12 @@ def deck(variant):
         "",
         "* both sweeps at that setting",
         "if transient eq 0",
-        sweep(variant, "first"),
-        f"let base  = v(out)[{first},{final}]",
+        dipped_sweep("rout", "vcode", "code", points - 1, "first code sweep", [("base", "v(out)")]),
         "set base_plot = $curplot",
         f"alter itest dc = {TEST_CURRENT}",
-        sweep(variant, "second"),
-        f"let moved = v(out)[{first},{final}]",
+        dipped_sweep("rout", "vcode", "code", points - 1, "second code sweep",
+                     [("moved", "v(out)"), ("iref_codes", "-bvref#branch")], top="vref_top"),
         "let base  = {$base_plot}.base",
-        f"let vref_top = v(vref)[{RAMP_POINTS}]",
-        "let iref = -bvref#branch",
-        f"let iref_codes = iref[{first},{final}]",
         fallback("rout", variant, "vecmin(base)", "vecmax(moved)", "vref_top",
                  "vecmin(moved - base) gt 0", "code sweeps"),
         "end",

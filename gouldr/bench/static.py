@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .. import sizing
-from .common import (GRAY, NEWTON, RAMP_POINTS, READ_NS, buffers, code_bits, code_transient, current_guard, dut,
+from .common import (GRAY, NEWTON, READ_NS, buffers, code_bits, code_transient, current_guard, dipped_sweep, dut,
                      fallback, rails_guard, read_levels, rebuild, reference, staircase_ns, staircase_source,
                      supplies, sweep_index, sweep_points, title, transient_switch, trim_bits)
 
@@ -16,7 +16,6 @@ def default_setting():
 def deck(variant):
     last = variant.codes - 1
     points = sweep_points(variant)
-    first, final = RAMP_POINTS, RAMP_POINTS + points - 1
     stop = staircase_ns(points, 1)
     setting = default_setting()
     held = GRAY.index(setting)
@@ -61,16 +60,8 @@ def deck(variant):
         "",
         "* sweep",
         "if transient eq 0",
-        f"dc vcode -{RAMP_POINTS} {points - 1} 1",
-        f"let swept  = v(out)[{first},{final}]",
-        "let points = length(swept)",
-        f"if points ne {points}",
-        f"  echo Error: static: the sweep stopped after $&points of {points} codes",
-        "  quit 1",
-        "end",
-        f"let vref_top = v(vref)[{RAMP_POINTS}]",
-        "let iref = -bvref#branch",
-        f"let iref_codes = iref[{first},{final}]",
+        dipped_sweep("static", "vcode", "code", points - 1, "code sweep",
+                     [("swept", "v(out)"), ("iref_codes", "-bvref#branch")], top="vref_top"),
         fallback("static", variant, "vecmin(swept)", "vecmax(swept)", "vref_top", "1", "code sweep"),
         "end",
         "if transient",
