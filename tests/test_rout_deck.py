@@ -16,8 +16,8 @@ CASES = ROOT / "tests" / "cases"
 BITS = {"dac8": 8, "dac6": 6}
 
 
-def run_rout(variant, cell, folder, **planted):
-    params = {"vdd": 3.3, "vlogic": 1.8, "cload": "2p"}
+def run_rout(variant, cell, folder, vref=3.3, **planted):
+    params = {"vdd": vref, "vlogic": 1.8, "cload": "2p"}
     if planted:
         params |= NOTHING_PLANTED | planted
     figures = run_deck(ROOT / "benches" / variant / "rout.sp", [CASES / cell], folder,
@@ -151,3 +151,41 @@ def test_vref_current_outside_the_window_fails(tmp_path):
         run_rout("dac8", "dac8_vref_outside.spice", tmp_path)
     assert "rout: the current from vref leaves 0 to 3 mA" in str(error.value)
     assert "rout_min_ohm" not in str(error.value)
+
+
+# ============================================================================
+# Dipped sweeps above a vref of 3.4 V
+# ============================================================================
+
+def test_ideal_network_is_1_kohm_on_the_dipped_path(tmp_path):
+    least, greatest, curve = run_rout("dac6", "dac6_ideal.spice", tmp_path, vref=3.6)
+
+    assert least == pytest.approx(1000, rel=1e-6)
+    assert greatest == pytest.approx(1000, rel=1e-6)
+    assert np.allclose(curve[:, 1], 1000, rtol=1e-6)
+
+
+def test_dips_outside_every_guard_are_not_read(tmp_path):
+    # out leaves the rails and vref gives 10 mA at every point of every dip
+    least, greatest, curve = run_rout("dac8", "dac8_dip_outside.spice", tmp_path, vref=3.6)
+
+    assert (least, greatest) == (pytest.approx(1000, rel=1e-6), pytest.approx(1000, rel=1e-6))
+    assert np.allclose(curve[:, 1], 1000, rtol=1e-6)
+
+
+def test_missing_measured_code_fails_on_the_dipped_path(tmp_path):
+    cell = tmp_path / "dac6_no_solution_36.spice"
+    cell.write_text((CASES / "dac6_no_solution.spice").read_text().replace("- 37)", "- 36)"))
+    with pytest.raises(DeckError) as error:
+        run_rout("dac6", cell, tmp_path, vref=3.6)
+    assert "rout: the first code sweep stopped short" in str(error.value)
+    assert read_figures(error.value.stdout) == {}
+
+
+def test_vref_current_outside_the_window_fails_on_the_dipped_path(tmp_path):
+    # 3.43 mA at every code, outside the window at full VREF
+    with pytest.raises(DeckError) as error:
+        run_rout("dac8", "dac8_vref_outside.spice", tmp_path, vref=3.6)
+    assert "rout: the current from vref leaves 0 to 3 mA" in str(error.value)
+    assert read_figures(error.value.stdout) == {}
+
