@@ -178,7 +178,7 @@ def test_missing_measured_code_fails_on_the_dipped_path(tmp_path):
     cell.write_text((CASES / "dac6_no_solution.spice").read_text().replace("- 37)", "- 36)"))
     with pytest.raises(DeckError) as error:
         run_rout("dac6", cell, tmp_path, vref=3.6)
-    assert "rout: the first code sweep stopped short" in str(error.value)
+    assert "rout: the first sweep stopped after 20 of 34 codes" in str(error.value)
     assert read_figures(error.value.stdout) == {}
 
 

@@ -255,7 +255,7 @@ def test_read_between_whole_codes_fails(tmp_path, logs):
     with pytest.raises(DeckError) as error:
         run_bench("static", "dac8", "dac8_ideal.spice", tmp_path, deck=deck)
 
-    assert "static: the code sweep is not read at whole values at full vref" in str(error.value)
+    assert "static: the sweep is not read at whole values at full vref" in str(error.value)
     assert read_figures(error.value.stdout) == {}
 
 
@@ -267,6 +267,6 @@ def test_dipped_sweep_that_stops_short_fails(tmp_path, logs):
         run_bench("static", "dac6", cell, tmp_path, deck=committed("static", "dac6"))
 
     assert "skipped by 'uic'" not in logs[-1]
-    assert "static: the code sweep stopped short" in str(error.value)
+    assert "static: the sweep stopped after 20 of 34 codes" in str(error.value)
     assert read_figures(error.value.stdout) == {}
 

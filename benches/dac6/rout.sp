@@ -116,10 +116,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vsel -10 7 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 17 * dip_steps + 1
 if good eq 0
-  echo Error: rout: the first trim sweep stopped short
+  echo Error: rout: the first trim sweep stopped after $&whole of 8 settings
   quit 1
 end
 let trim_base = vector(8)
@@ -153,10 +154,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vsel -10 7 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 17 * dip_steps + 1
 if good eq 0
-  echo Error: rout: the second trim sweep stopped short
+  echo Error: rout: the second trim sweep stopped after $&whole of 8 settings
   quit 1
 end
 let trim_moved = vector(8)
@@ -285,10 +287,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vcode -10 33 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 43 * dip_steps + 1
 if good eq 0
-  echo Error: rout: the first code sweep stopped short
+  echo Error: rout: the first sweep stopped after $&whole of 34 codes
   quit 1
 end
 let base = vector(34)
@@ -303,7 +306,7 @@ end
 let good = 0
 let good = misread lt 1u
 if good eq 0
-  echo Error: rout: the first code sweep is not read at whole values at full vref
+  echo Error: rout: the first sweep is not read at whole values at full vref
   quit 1
 end
 set base_plot = $curplot
@@ -322,10 +325,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vcode -10 33 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 43 * dip_steps + 1
 if good eq 0
-  echo Error: rout: the second code sweep stopped short
+  echo Error: rout: the second sweep stopped after $&whole of 34 codes
   quit 1
 end
 let moved = vector(34)
@@ -342,7 +346,7 @@ end
 let good = 0
 let good = misread lt 1u
 if good eq 0
-  echo Error: rout: the second code sweep is not read at whole values at full vref
+  echo Error: rout: the second sweep is not read at whole values at full vref
   quit 1
 end
 let vref_top = v(vref)[10 * dip_steps]

@@ -103,10 +103,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vsel -10 7 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 17 * dip_steps + 1
 if good eq 0
-  echo Error: supply: the first trim sweep stopped short
+  echo Error: supply: the first trim sweep stopped after $&whole of 8 settings
   quit 1
 end
 let trim_base = vector(8)
@@ -140,10 +141,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vsel -10 7 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 17 * dip_steps + 1
 if good eq 0
-  echo Error: supply: the second trim sweep stopped short
+  echo Error: supply: the second trim sweep stopped after $&whole of 8 settings
   quit 1
 end
 let trim_moved = vector(8)

@@ -120,10 +120,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vsel -10 7 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 17 * dip_steps + 1
 if good eq 0
-  echo Error: rout: the first trim sweep stopped short
+  echo Error: rout: the first trim sweep stopped after $&whole of 8 settings
   quit 1
 end
 let trim_base = vector(8)
@@ -157,10 +158,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vsel -10 7 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 17 * dip_steps + 1
 if good eq 0
-  echo Error: rout: the second trim sweep stopped short
+  echo Error: rout: the second trim sweep stopped after $&whole of 8 settings
   quit 1
 end
 let trim_moved = vector(8)
@@ -289,10 +291,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vcode -10 45 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 55 * dip_steps + 1
 if good eq 0
-  echo Error: rout: the first code sweep stopped short
+  echo Error: rout: the first sweep stopped after $&whole of 46 codes
   quit 1
 end
 let base = vector(46)
@@ -307,7 +310,7 @@ end
 let good = 0
 let good = misread lt 1u
 if good eq 0
-  echo Error: rout: the first code sweep is not read at whole values at full vref
+  echo Error: rout: the first sweep is not read at whole values at full vref
   quit 1
 end
 set base_plot = $curplot
@@ -326,10 +329,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vcode -10 45 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 55 * dip_steps + 1
 if good eq 0
-  echo Error: rout: the second code sweep stopped short
+  echo Error: rout: the second sweep stopped after $&whole of 46 codes
   quit 1
 end
 let moved = vector(46)
@@ -346,7 +350,7 @@ end
 let good = 0
 let good = misread lt 1u
 if good eq 0
-  echo Error: rout: the second code sweep is not read at whole values at full vref
+  echo Error: rout: the second sweep is not read at whole values at full vref
   quit 1
 end
 let vref_top = v(vref)[10 * dip_steps]

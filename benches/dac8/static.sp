@@ -117,10 +117,11 @@ let dip_depth = dip_on * (const.vref_level - 3.0)
 alter vdip dc = $&dip_depth
 dc vcode -10 45 $&dip_step
 alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
 let good = 0
 let good = length(v(out)) eq 55 * dip_steps + 1
 if good eq 0
-  echo Error: static: the code sweep stopped short
+  echo Error: static: the sweep stopped after $&whole of 46 codes
   quit 1
 end
 let swept = vector(46)
@@ -137,7 +138,7 @@ end
 let good = 0
 let good = misread lt 1u
 if good eq 0
-  echo Error: static: the code sweep is not read at whole values at full vref
+  echo Error: static: the sweep is not read at whole values at full vref
   quit 1
 end
 let vref_top = v(vref)[10 * dip_steps]
@@ -148,7 +149,7 @@ let branch_lsb = vref_top / 256
 let branch_ok = 0
 let branch_ok = (vecmin(swept) ge -branch_lsb) and (vecmax(swept) le vref_top + branch_lsb) and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m) and (1)
 if branch_ok eq 0
-  echo note: static: the dc code sweep left the branch and the transient staircase runs instead
+  echo note: static: the dc sweep left the branch and the transient staircase runs instead
   let transient = 1
 end
 end

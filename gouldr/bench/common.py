@@ -432,18 +432,18 @@ def dc_selection(variant, bench, hold):
     last = variant.settings - 1
     lines = [hold] if hold else []
     lines += [
-        dipped_sweep(bench, "vsel", "sel", last, "first trim sweep", [("trim_base", "v(out)")]),
+        dipped_sweep(bench, "vsel", "sel", last, "first trim sweep", [("trim_base", "v(out)")], values="settings"),
         "set trim_plot = $curplot",
         f"alter itest dc = {TEST_CURRENT}",
         dipped_sweep(bench, "vsel", "sel", last, "second trim sweep",
-                     [("trim_moved", "v(out)"), ("iref_codes", "-bvref#branch")], top="trim_top"),
+                     [("trim_moved", "v(out)"), ("iref_codes", "-bvref#branch")], top="trim_top", values="settings"),
         "alter itest dc = 0",
         "let trim_base = {$trim_plot}.trim_base",
     ]
     return "\n".join(lines)
 
 
-def dipped_sweep(bench, source, node, last, what, reads, top=None):
+def dipped_sweep(bench, source, node, last, what, reads, top=None, values="codes"):
     """Control lines of one warm dc sweep of source from -10 to last, read at each whole value.
 
     reads holds pairs of a vector and the expression that it takes at each
@@ -464,7 +464,9 @@ def dipped_sweep(bench, source, node, last, what, reads, top=None):
         "alter vdip dc = $&dip_depth",
         f"dc {source} -{RAMP_POINTS} {last} $&dip_step",
         "alter vdip dc = 0",
-        *require(bench, f"length(v(out)) eq {last + RAMP_POINTS} * dip_steps + 1", f"the {what} stopped short"),
+        f"let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - {RAMP_POINTS}",
+        *require(bench, f"length(v(out)) eq {last + RAMP_POINTS} * dip_steps + 1",
+                 f"the {what} stopped after $&whole of {count} {values}"),
         *[f"let {vector} = vector({count})" for vector, _ in reads],
         "let misread = 0",
         "let point = 0",
