@@ -35,6 +35,8 @@ vcode code 0 0
 * the setting cannot move it. The bench holds the trim design's default
 * setting 2, which is point 3 of the Gray order on vsel.
 vsel  sel  0 3
+* Above a VREF of 3.4 V the dc sweeps set vdip, and vref dips to 3.0 V
+* between whole values of code and sel.
 vdip  dip  0 0
 bvref vref 0 v = ({vdd} - v(dip) * (1 - cos(2 * pi * v(code)) * cos(2 * pi * v(sel))) / 2) * min(1, max(0, (min(v(code), v(sel)) + 10) / 10))
 bindex index 0 v = floor(max(v(code) + {staircase} * min(33, max(0, floor((time - 200.5n) / 40n))), 0) + 0.5)

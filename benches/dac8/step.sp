@@ -27,6 +27,8 @@ cload  out    vss {cload}
 vcode code 0 dc 0 pwl(0 0)
 vsel  sel  0 0
 vramp ramp 0 dc 0 pwl(0 -10 20n 0)
+* Above a VREF of 3.4 V the dc sweeps set vdip, and vref dips to 3.0 V
+* between whole values of code and sel.
 vdip  dip  0 0
 bvref vref 0 v = ({vdd} - v(dip) * (1 - cos(2 * pi * v(code)) * cos(2 * pi * v(sel))) / 2) * min(1, max(0, (min(v(ramp), v(sel)) + 10) / 10))
 ba0 a0 e0 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 1) - 2 * floor((max(v(code), 0) + 0.5) / 2))

@@ -11,17 +11,14 @@ RAMP_POINTS  = 10
 VREF_MAX_MA  = 3
 
 # dipped sweeps
-# Once a MOS device holds 3.5 V, ngspice lets its next Newton iterate rise to
-# three times that plus 2 V, where below 3.5 V it stops at 4 V, and the first
-# iterate at each point of a dc sweep is extrapolated from the two points
-# before. At VREF 3.6 V a level shifter flip, or a step of vref that the
-# extrapolation does not foresee, then drives the binary ladder nodes to about
-# 1e10 V, where the stripes' current saturates against the shunt and ngspice
-# accepts a false root. Above 3.4 V each whole value of the swept code or
-# setting is therefore reached through a dip of vref to 3.0 V, shaped as a
-# cosine over 16 sweep points, so the code changes at 3.0 V, the extrapolation
-# stays within 0.05 V of vref, and each value is read at full VREF. Eight
-# points per code left the branch at ff, twelve and sixteen did not.
+# ngspice starts each point of a dc sweep from an extrapolation of the two
+# points before, and once a MOS device holds 3.5 V it lets the next iterate
+# rise to three times that plus 2 V. At VREF 3.6 V a level shifter flip, or a
+# step of vref that the extrapolation misses, drives the ladder nodes to about
+# 1e10 V, where the stripe current saturates against the shunt and a false
+# root is accepted. Above 3.4 V vref therefore dips to 3.0 V between whole
+# values as a cosine over 16 sweep points, so every code changes at 3.0 V and
+# is read at VREF. Eight points per code left the branch at ff.
 DIP_ABOVE = 3.4
 DIP_VREF  = 3.0
 DIP_STEPS = 16          # a power of two, so that the sweep adds its steps exactly
@@ -125,6 +122,8 @@ def reference(ramp="code", level="{vdd}"):
     is 0 V except in the dc sweeps of dipped_sweep().
     """
     return "\n".join([
+        f"* Above a VREF of {DIP_ABOVE} V the dc sweeps set vdip, and vref dips to {DIP_VREF} V",
+        "* between whole values of code and sel.",
         "vdip  dip  0 0",
         f"bvref vref 0 v = ({level} - v(dip) * (1 - cos(2 * pi * v(code)) * cos(2 * pi * v(sel))) / 2)"
         f" * min(1, max(0, (min(v({ramp}), v(sel)) + {RAMP_POINTS}) / {RAMP_POINTS}))",
