@@ -14,6 +14,9 @@ import decks
 from decks import DeckError, figure, read_figures, run_deck
 from test_static_deck import NOTHING_PLANTED, garbled
 from test_supply_deck import TONE_HZ, rejection
+
+from gouldr.bench import supply
+from gouldr.bench.common import VARIANTS
 from test_trim_rule import settings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -268,5 +271,26 @@ def test_dipped_sweep_that_stops_short_fails(tmp_path, logs):
 
     assert "skipped by 'uic'" not in logs[-1]
     assert "static: the sweep stopped after 20 of 34 codes" in str(error.value)
+    assert read_figures(error.value.stdout) == {}
+
+
+@pytest.mark.parametrize("bench", ["static", "supply_tone"])
+def test_unreadable_vref_level_fails(bench, tmp_path, logs):
+    # supply_tone reaches the dipped sweeps without the path lines before them
+    if bench == "static":
+        text = committed("static", "dac8").read_text()
+    else:
+        text = supply.tone_deck(VARIANTS[0])
+    line = ".csparam vref_level = {vdd}\n"
+    assert text.count(line) == 1
+    deck = tmp_path / "unread" / f"{bench}.sp"
+    deck.parent.mkdir()
+    deck.write_text(text.replace(line, ""))
+    cell = "dac8_ideal.spice" if bench == "static" else "dac8_supply_coupled.spice"
+    with pytest.raises(DeckError) as error:
+        run_bench(bench, "dac8", cell, tmp_path, deck=deck, tone_hz=TONE_HZ, planted_couple=100e-15)
+
+    assert f"{bench}: vref_level cannot be read" in str(error.value)
+    assert "No. of Data Rows" not in logs[-1]
     assert read_figures(error.value.stdout) == {}
 
