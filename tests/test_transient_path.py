@@ -294,3 +294,19 @@ def test_unreadable_vref_level_fails(bench, tmp_path, logs):
     assert "No. of Data Rows" not in logs[-1]
     assert read_figures(error.value.stdout) == {}
 
+
+@pytest.mark.parametrize("bench", ["static", "rout"])
+def test_left_branch_runs_the_staircase(bench, tmp_path, logs):
+    # every dc sweep of the stand-in ends 2 V above the rails
+    figures = run_bench(bench, "dac8", "dac8_dc_outside.spice", tmp_path, deck=committed(bench, "dac8"))
+
+    assert_transient(logs)
+    assert f"note: {bench}: the dc" in logs[-1]
+    if bench == "static":
+        assert figure(figures, "inl_lsb")[0] == pytest.approx(0, abs=1e-5)
+        assert figure(figures, "full_scale_lsb")[0] == pytest.approx(0, abs=1e-5)
+    else:
+        assert "the dc trim sweeps left the branch" in logs[-1]
+        assert figure(figures, "rout_min_ohm")[0] == pytest.approx(1000, rel=1e-5)
+        assert figure(figures, "rout_max_ohm")[0] == pytest.approx(1000, rel=1e-5)
+
