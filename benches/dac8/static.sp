@@ -151,7 +151,7 @@ let branch_lsb = vref_top / 256
 let branch_ok = 0
 let branch_ok = (vecmin(swept) ge -branch_lsb) and (vecmax(swept) le vref_top + branch_lsb) and (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m) and (1)
 if branch_ok eq 0
-  echo note: static: the dc sweep left the branch and the transient staircase runs instead
+  echo note: static: the dc code sweep left the branch and the transient staircase runs instead
   let transient = 1
 end
 end

@@ -62,7 +62,7 @@ def deck(variant):
         "if transient eq 0",
         dipped_sweep("static", "vcode", "code", points - 1, "sweep",
                      [("swept", "v(out)"), ("iref_codes", "-bvref#branch")], top="vref_top"),
-        fallback("static", variant, "vecmin(swept)", "vecmax(swept)", "vref_top", "1", "sweep"),
+        fallback("static", variant, "vecmin(swept)", "vecmax(swept)", "vref_top", "1", "code sweep"),
         "end",
         "if transient",
         *code_transient("static", variant, 1),
