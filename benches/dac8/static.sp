@@ -35,7 +35,10 @@ vcode code 0 0
 * the setting cannot move it. The bench holds the trim design's default
 * setting 2, which is point 3 of the Gray order on vsel.
 vsel  sel  0 3
-bvref vref 0 v = {vdd} * min(1, max(0, (min(v(code), v(sel)) + 10) / 10))
+* Above a VREF of 3.4 V the dc sweeps set vdip, and vref dips to 3.0 V
+* between whole values of code and sel.
+vdip  dip  0 0
+bvref vref 0 v = ({vdd} - v(dip) * (1 - cos(2 * pi * v(code)) * cos(2 * pi * v(sel))) / 2) * min(1, max(0, (min(v(code), v(sel)) + 10) / 10))
 bindex index 0 v = floor(max(v(code) + {staircase} * min(255, max(0, floor((time - 200.5n) / 40n))), 0) + 0.5)
 bevery    every    0 v = pwl(v(index), 0, 0, 1, 1, 2, 3, 3, 2, 4, 6, 5, 7, 6, 5, 7, 4, 8, 12, 9, 13, 10, 15, 11, 14, 12, 10, 13, 11, 14, 9, 15, 8, 16, 24, 17, 25, 18, 27, 19, 26, 20, 30, 21, 31, 22, 29, 23, 28, 24, 20, 25, 21, 26, 23, 27, 22, 28, 18, 29, 19, 30, 17, 31, 16, 32, 32, 33, 33, 34, 35, 35, 34, 36, 38, 37, 39, 38, 37, 39, 36, 40, 44, 41, 45, 42, 47, 43, 46, 44, 42, 45, 43, 46, 41, 47, 40, 48, 56, 49, 57, 50, 59, 51, 58, 52, 62, 53, 63, 54, 61, 55, 60, 56, 52, 57, 53, 58, 55, 59, 54, 60, 50, 61, 51, 62, 49, 63, 48, 64, 64, 65, 65, 66, 67, 67, 66, 68, 70, 69, 71, 70, 69, 71, 68, 72, 76, 73, 77, 74, 79, 75, 78, 76, 74, 77, 75, 78, 73, 79, 72, 80, 88, 81, 89, 82, 91, 83, 90, 84, 94, 85, 95, 86, 93, 87, 92, 88, 84, 89, 85, 90, 87, 91, 86, 92, 82, 93, 83, 94, 81, 95, 80, 96, 96, 97, 97, 98, 99, 99, 98, 100, 102, 101, 103, 102, 101, 103, 100, 104, 108, 105, 109, 106, 111, 107, 110, 108, 106, 109, 107, 110, 105, 111, 104, 112, 120, 113, 121, 114, 123, 115, 122, 116, 126, 117, 127, 118, 125, 119, 124, 120, 116, 121, 117, 122, 119, 123, 118, 124, 114, 125, 115, 126, 113, 127, 112, 128, 128, 129, 129, 130, 131, 131, 130, 132, 134, 133, 135, 134, 133, 135, 132, 136, 140, 137, 141, 138, 143, 139, 142, 140, 138, 141, 139, 142, 137, 143, 136, 144, 152, 145, 153, 146, 155, 147, 154, 148, 158, 149, 159, 150, 157, 151, 156, 152, 148, 153, 149, 154, 151, 155, 150, 156, 146, 157, 147, 158, 145, 159, 144, 160, 160, 161, 161, 162, 163, 163, 162, 164, 166, 165, 167, 166, 165, 167, 164, 168, 172, 169, 173, 170, 175, 171, 174, 172, 170, 173, 171, 174, 169, 175, 168, 176, 184, 177, 185, 178, 187, 179, 186, 180, 190, 181, 191, 182, 189, 183, 188, 184, 180, 185, 181, 186, 183, 187, 182, 188, 178, 189, 179, 190, 177, 191, 176, 192, 192, 193, 193, 194, 195, 195, 194, 196, 198, 197, 199, 198, 197, 199, 196, 200, 204, 201, 205, 202, 207, 203, 206, 204, 202, 205, 203, 206, 201, 207, 200, 208, 216, 209, 217, 210, 219, 211, 218, 212, 222, 213, 223, 214, 221, 215, 220, 216, 212, 217, 213, 218, 215, 219, 214, 220, 210, 221, 211, 222, 209, 223, 208, 224, 224, 225, 225, 226, 227, 227, 226, 228, 230, 229, 231, 230, 229, 231, 228, 232, 236, 233, 237, 234, 239, 235, 238, 236, 234, 237, 235, 238, 233, 239, 232, 240, 248, 241, 249, 242, 251, 243, 250, 244, 254, 245, 255, 246, 253, 247, 252, 248, 244, 249, 245, 250, 247, 251, 246, 252, 242, 253, 243, 254, 241, 255, 240)
 bmeasured measured 0 v = pwl(v(index), 0, 0, 1, 1, 2, 3, 3, 2, 4, 6, 5, 7, 6, 5, 7, 4, 8, 12, 9, 13, 10, 15, 11, 14, 12, 10, 13, 11, 14, 9, 15, 8, 16, 16, 17, 31, 18, 47, 19, 32, 20, 48, 21, 63, 22, 79, 23, 64, 24, 80, 25, 95, 26, 111, 27, 96, 28, 112, 29, 127, 30, 143, 31, 128, 32, 144, 33, 159, 34, 175, 35, 160, 36, 176, 37, 191, 38, 207, 39, 192, 40, 208, 41, 223, 42, 239, 43, 224, 44, 240, 45, 255)
@@ -93,8 +96,7 @@ xtrimbuf2 s2 vss vss vlogic vlogic trim2 sky130_fd_sc_hd__buf_1
 .control
 
 * path
-* The dc sweeps are voided at ff, so above a vref of 3.4 V the bench sweeps
-* in transients that start from rest.
+* The transient staircase runs only where a dc sweep has left its branch.
 let good = 0
 let good = const.vref_level gt 0
 if good eq 0
@@ -102,7 +104,6 @@ if good eq 0
   quit 1
 end
 let transient = 0
-let transient = const.vref_level ge 3.4
 set trim_index = 3
 
 * sweep
@@ -111,16 +112,45 @@ set trim_index = 3
 * of a binary bit under its true INL.
 if mismatch eq 0
 if transient eq 0
-dc vcode -10 255 1
-let swept  = v(out)[10,265]
-let points = length(swept)
-if points ne 256
-  echo Error: static: the sweep stopped after $&points of 256 codes
+let good = 0
+let good = const.vref_level gt 0
+if good eq 0
+  echo Error: static: vref_level cannot be read
   quit 1
 end
-let vref_top = v(vref)[10]
-let iref = -bvref#branch
-let iref_codes = iref[10,265]
+let dip_on = 0
+let dip_on = const.vref_level gt 3.4
+let dip_steps = 1 + 15 * dip_on
+let dip_step = 1 / dip_steps
+let dip_depth = dip_on * (const.vref_level - 3.0)
+alter vdip dc = $&dip_depth
+dc vcode -10 255 $&dip_step
+alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
+let good = 0
+let good = length(v(out)) eq 265 * dip_steps + 1
+if good eq 0
+  echo Error: static: the sweep stopped after $&whole of 256 codes
+  quit 1
+end
+let swept = vector(256)
+let iref_codes = vector(256)
+let misread = 0
+let point = 0
+while point lt 256
+  let full = (point + 10) * dip_steps
+  let swept[point] = v(out)[full]
+  let iref_codes[point] = -bvref#branch[full]
+  let misread = misread + abs(v(code)[full] - point) + abs(v(vref)[full] - const.vref_level)
+  let point = point + 1
+end
+let good = 0
+let good = misread lt 1u
+if good eq 0
+  echo Error: static: the sweep is not read at whole values at full vref
+  quit 1
+end
+let vref_top = v(vref)[10 * dip_steps]
 * branch check
 * A dc sweep that lands on a false root of the stripe model runs again as
 * the transient staircase from rest (dac8 sample 7 and dac6 sample 20).
@@ -173,16 +203,45 @@ end
 let top_point = 245
 else
 if transient eq 0
-dc vcode -10 45 1
-let swept  = v(out)[10,55]
-let points = length(swept)
-if points ne 46
-  echo Error: static: the sweep stopped after $&points of 46 codes
+let good = 0
+let good = const.vref_level gt 0
+if good eq 0
+  echo Error: static: vref_level cannot be read
   quit 1
 end
-let vref_top = v(vref)[10]
-let iref = -bvref#branch
-let iref_codes = iref[10,55]
+let dip_on = 0
+let dip_on = const.vref_level gt 3.4
+let dip_steps = 1 + 15 * dip_on
+let dip_step = 1 / dip_steps
+let dip_depth = dip_on * (const.vref_level - 3.0)
+alter vdip dc = $&dip_depth
+dc vcode -10 45 $&dip_step
+alter vdip dc = 0
+let whole = floor((length(v(out)) + dip_steps - 1) / dip_steps) - 10
+let good = 0
+let good = length(v(out)) eq 55 * dip_steps + 1
+if good eq 0
+  echo Error: static: the sweep stopped after $&whole of 46 codes
+  quit 1
+end
+let swept = vector(46)
+let iref_codes = vector(46)
+let misread = 0
+let point = 0
+while point lt 46
+  let full = (point + 10) * dip_steps
+  let swept[point] = v(out)[full]
+  let iref_codes[point] = -bvref#branch[full]
+  let misread = misread + abs(v(code)[full] - point) + abs(v(vref)[full] - const.vref_level)
+  let point = point + 1
+end
+let good = 0
+let good = misread lt 1u
+if good eq 0
+  echo Error: static: the sweep is not read at whole values at full vref
+  quit 1
+end
+let vref_top = v(vref)[10 * dip_steps]
 * branch check
 * A dc sweep that lands on a false root of the stripe model runs again as
 * the transient staircase from rest (dac8 sample 7 and dac6 sample 20).

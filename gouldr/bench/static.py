@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 
 from .. import sizing
-from .common import (GRAY, NEWTON, RAMP_POINTS, READ_NS, buffers, code_bits, code_transient, collect, current_guard,
-                     dut, every_code, fallback, rails_guard, read_levels, rebuild, reference, staircase_ns,
-                     staircase_source, supplies, sweep_codes, title, transient_switch, trim_bits)
+from .common import (GRAY, NEWTON, READ_NS, buffers, code_bits, code_transient, collect, current_guard,
+                     dipped_sweep, dut, every_code, fallback, rails_guard, read_levels, rebuild, reference,
+                     staircase_ns, staircase_source, supplies, sweep_codes, title, transient_switch, trim_bits)
 
 
 def default_setting():
@@ -16,20 +16,11 @@ def default_setting():
 def measure(variant, order):
     """The dc sweep over the codes of order, or the transient staircase, into swept, iref_codes and vref_top."""
     count = len(order)
-    first, final = RAMP_POINTS, RAMP_POINTS + count - 1
     stop = staircase_ns(count, 1)
     return [
         "if transient eq 0",
-        f"dc vcode -{RAMP_POINTS} {count - 1} 1",
-        f"let swept  = v(out)[{first},{final}]",
-        "let points = length(swept)",
-        f"if points ne {count}",
-        f"  echo Error: static: the sweep stopped after $&points of {count} codes",
-        "  quit 1",
-        "end",
-        f"let vref_top = v(vref)[{RAMP_POINTS}]",
-        "let iref = -bvref#branch",
-        f"let iref_codes = iref[{first},{final}]",
+        dipped_sweep("static", "vcode", "code", count - 1, "sweep",
+                     [("swept", "v(out)"), ("iref_codes", "-bvref#branch")], top="vref_top"),
         fallback("static", variant, "vecmin(swept)", "vecmax(swept)", "vref_top", "1", "code sweep"),
         "end",
         "if transient",
