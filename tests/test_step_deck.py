@@ -147,3 +147,18 @@ def test_vref_current_outside_the_window_fails(tmp_path):
     with pytest.raises(DeckError) as error:
         run_planted(tmp_path, planted_full_ma=VREF_MAX_MA + 0.1)
     assert_voided(error, f"step: the current from vref leaves 0 to {VREF_MAX_MA} mA")
+
+
+# ============================================================================
+# Glitch transient
+# ============================================================================
+
+def test_slow_tail_inside_the_settled_check_passes(tmp_path):
+    result = run_step("dac8", "dac8_step_slow_mid.spice", tmp_path, planted_tail_lsb=0.04)
+    assert result["settle_ns"] == pytest.approx(TAU_NS * log(510), abs=0.1)
+
+
+def test_slow_tail_past_the_settled_check_fails(tmp_path):
+    with pytest.raises(DeckError) as error:
+        run_step("dac8", "dac8_step_slow_mid.spice", tmp_path, planted_tail_lsb=0.07)
+    assert_voided(error, "step: the output still moves at the end of hold 4")

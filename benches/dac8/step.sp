@@ -21,29 +21,29 @@ cload  out    vss {cload}
 
 * code, trim, vref and bit sources
 * In the dc analyses the bits decode the code node as in the static bench,
-* and the edge sources in series with them stay at 0 V. In the transient
-* the code node is 0, vref rises from 0 V over the first 20 ns, and the
-* edge sources alone switch the bits, together and with 100 ps edges.
+* and the edge sources added to them stay at 0. In the transients the code
+* node is 0, vref rises from 0 V over the first 20 ns, and the edge sources
+* alone switch the bits, together and with 100 ps edges.
 vcode code 0 dc 0 pwl(0 0)
 vsel  sel  0 0
 vramp ramp 0 dc 0 pwl(0 -10 20n 0)
 bvref vref 0 v = {vdd} * min(1, max(0, (min(v(ramp), v(sel)) + 10) / 10))
-ba0 a0 e0 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 1) - 2 * floor((max(v(code), 0) + 0.5) / 2))
-ve0 e0 0 dc 0 pwl(0 0 140n 0 140.1n {vlogic} 260n {vlogic} 260.1n 0 380n 0 380.1n {vlogic} 500n {vlogic} 500.1n 0 620n 0 620.1n {vlogic})
-ba1 a1 e1 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 2) - 2 * floor((max(v(code), 0) + 0.5) / 4))
-ve1 e1 0 dc 0 pwl(0 0 140n 0 140.1n {vlogic} 260n {vlogic} 260.1n 0 380n 0 380.1n {vlogic} 500n {vlogic} 500.1n 0 620n 0 620.1n {vlogic})
-ba2 a2 e2 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 4) - 2 * floor((max(v(code), 0) + 0.5) / 8))
-ve2 e2 0 dc 0 pwl(0 0 140n 0 140.1n {vlogic} 260n {vlogic} 260.1n 0 380n 0 380.1n {vlogic} 500n {vlogic} 500.1n 0 620n 0 620.1n {vlogic})
-ba3 a3 e3 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 8) - 2 * floor((max(v(code), 0) + 0.5) / 16))
-ve3 e3 0 dc 0 pwl(0 0 140n 0 140.1n {vlogic} 260n {vlogic} 260.1n 0 380n 0 380.1n {vlogic} 500n {vlogic} 500.1n 0 620n 0 620.1n {vlogic})
-ba4 a4 e4 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 16) - 2 * floor((max(v(code), 0) + 0.5) / 32))
-ve4 e4 0 dc 0 pwl(0 0 140n 0 140.1n {vlogic} 260n {vlogic} 260.1n 0 380n 0 380.1n {vlogic} 500n {vlogic} 500.1n 0 620n 0 620.1n {vlogic})
-ba5 a5 e5 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 32) - 2 * floor((max(v(code), 0) + 0.5) / 64))
-ve5 e5 0 dc 0 pwl(0 0 140n 0 140.1n {vlogic} 260n {vlogic} 260.1n 0 380n 0 380.1n {vlogic} 500n {vlogic} 500.1n 0 620n 0 620.1n {vlogic})
-ba6 a6 e6 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 64) - 2 * floor((max(v(code), 0) + 0.5) / 128))
-ve6 e6 0 dc 0 pwl(0 0 140n 0 140.1n {vlogic} 260n {vlogic} 260.1n 0 380n 0 380.1n {vlogic} 500n {vlogic} 500.1n 0 620n 0 620.1n {vlogic})
-ba7 a7 e7 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 128) - 2 * floor((max(v(code), 0) + 0.5) / 256))
-ve7 e7 0 dc 0 pwl(0 0 140n 0 140.1n {vlogic} 260n {vlogic} 260.1n 0 500n 0 500.1n {vlogic} 620n {vlogic} 620.1n 0)
+ba0 a0 0 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 1) - 2 * floor((max(v(code), 0) + 0.5) / 2) + v(e0))
+ve0 e0 0 dc 0 pwl(0 0 60n 0 60.1n 1 132n 1 132.1n 0)
+ba1 a1 0 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 2) - 2 * floor((max(v(code), 0) + 0.5) / 4) + v(e1))
+ve1 e1 0 dc 0 pwl(0 0 60n 0 60.1n 1 132n 1 132.1n 0)
+ba2 a2 0 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 4) - 2 * floor((max(v(code), 0) + 0.5) / 8) + v(e2))
+ve2 e2 0 dc 0 pwl(0 0 60n 0 60.1n 1 132n 1 132.1n 0)
+ba3 a3 0 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 8) - 2 * floor((max(v(code), 0) + 0.5) / 16) + v(e3))
+ve3 e3 0 dc 0 pwl(0 0 60n 0 60.1n 1 132n 1 132.1n 0)
+ba4 a4 0 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 16) - 2 * floor((max(v(code), 0) + 0.5) / 32) + v(e4))
+ve4 e4 0 dc 0 pwl(0 0 60n 0 60.1n 1 132n 1 132.1n 0)
+ba5 a5 0 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 32) - 2 * floor((max(v(code), 0) + 0.5) / 64) + v(e5))
+ve5 e5 0 dc 0 pwl(0 0 60n 0 60.1n 1 132n 1 132.1n 0)
+ba6 a6 0 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 64) - 2 * floor((max(v(code), 0) + 0.5) / 128) + v(e6))
+ve6 e6 0 dc 0 pwl(0 0 60n 0 60.1n 1 132n 1 132.1n 0)
+ba7 a7 0 v = {vlogic} * (floor((max(v(code), 0) + 0.5) / 128) - 2 * floor((max(v(code), 0) + 0.5) / 256) + v(e7))
+ve7 e7 0 dc 0 pwl(0 0 60n 0 60.1n 1 132n 1 132.1n 0)
 bs0 s0 0 v = {vlogic} * ((floor((max(v(sel), 0) + 0.5) / 1) - 2 * floor((max(v(sel), 0) + 0.5) / 2)) + (floor((max(v(sel), 0) + 0.5) / 2) - 2 * floor((max(v(sel), 0) + 0.5) / 4)) - 2 * (floor((max(v(sel), 0) + 0.5) / 1) - 2 * floor((max(v(sel), 0) + 0.5) / 2)) * (floor((max(v(sel), 0) + 0.5) / 2) - 2 * floor((max(v(sel), 0) + 0.5) / 4)))
 bs1 s1 0 v = {vlogic} * ((floor((max(v(sel), 0) + 0.5) / 2) - 2 * floor((max(v(sel), 0) + 0.5) / 4)) + (floor((max(v(sel), 0) + 0.5) / 4) - 2 * floor((max(v(sel), 0) + 0.5) / 8)) - 2 * (floor((max(v(sel), 0) + 0.5) / 2) - 2 * floor((max(v(sel), 0) + 0.5) / 4)) * (floor((max(v(sel), 0) + 0.5) / 4) - 2 * floor((max(v(sel), 0) + 0.5) / 8)))
 bs2 s2 0 v = {vlogic} * (floor((max(v(sel), 0) + 0.5) / 4) - 2 * floor((max(v(sel), 0) + 0.5) / 8))
@@ -224,16 +224,15 @@ reset
 alter vsel dc = $trim_index
 end
 
-* transient
+* settling transient
 * Its operating point at vref 0 V lands on a false root of the stripe model
-* in a plain Newton run at some trim settings (setting 2 at tt), so it
-* starts with gmin stepping. A 100 ps step limit with linear interpolation
-* between points places the settling instant within about 10 ps of a run
-* at a 10 ps limit.
+* in a plain Newton run at some trim settings (setting 2 at tt), so every
+* transient starts with gmin stepping.
 option noopiter
-tran 10p 740n 0 100p
+option reltol=1e-4
+tran 10p 204n 0 200p
 let good = 0
-let good = time[length(time) - 1] ge 740n - 1p
+let good = time[length(time) - 1] ge 204n - 1p
 if good eq 0
   echo Error: step: the transient stopped short
   quit 1
@@ -242,27 +241,15 @@ let index = vector(length(time))
 let last  = length(time) - 1
 let half  = logic_high / 2
 
-* final values
-* The final value of each level is out at the end of its 120 ns hold,
-* which is over 40 time constants of 1.1 kOhm and 2.5 pF.
-let end0   = vecmax((time le 140n) * index)
-let still0 = vecmax((time le 110n) * index)
+let end0   = vecmax((time le 60n) * index)
+let still0 = vecmax((time le 50n) * index)
 let level0 = v(out)[end0]
-let end1   = vecmax((time le 260n) * index)
-let still1 = vecmax((time le 230n) * index)
+let end1   = vecmax((time le 132n) * index)
+let still1 = vecmax((time le 122n) * index)
 let level1 = v(out)[end1]
-let end2   = vecmax((time le 380n) * index)
-let still2 = vecmax((time le 350n) * index)
+let end2   = vecmax((time le 204n) * index)
+let still2 = vecmax((time le 194n) * index)
 let level2 = v(out)[end2]
-let end3   = vecmax((time le 500n) * index)
-let still3 = vecmax((time le 470n) * index)
-let level3 = v(out)[end3]
-let end4   = vecmax((time le 620n) * index)
-let still4 = vecmax((time le 590n) * index)
-let level4 = v(out)[end4]
-let end5   = vecmax((time le 740n) * index)
-let still5 = vecmax((time le 710n) * index)
-let level5 = v(out)[end5]
 
 * endpoint lsb and band
 let lsb  = (level1 - level2) / 255
@@ -310,36 +297,12 @@ if good eq 0
   echo Error: step: the output still moves at the end of hold 2
   quit 1
 end
-let good = 0
-let good = abs(level3 - v(out)[still3]) le band * 0.01
-if good eq 0
-  echo Error: step: the output still moves at the end of hold 3
-  quit 1
-end
-let good = 0
-let good = abs(level4 - v(out)[still4]) le band * 0.01
-if good eq 0
-  echo Error: step: the output still moves at the end of hold 4
-  quit 1
-end
-let good = 0
-let good = abs(level5 - v(out)[still5]) le band * 0.01
-if good eq 0
-  echo Error: step: the output still moves at the end of hold 5
-  quit 1
-end
 
 * repeated codes
 let good = 0
 let good = abs(level2 - level0) le band * 0.1
 if good eq 0
   echo Error: step: holds 0 and 2 of code 0 end at different levels
-  quit 1
-end
-let good = 0
-let good = abs(level5 - level3) le band * 0.1
-if good eq 0
-  echo Error: step: holds 3 and 5 of code 127 end at different levels
   quit 1
 end
 
@@ -368,34 +331,10 @@ if good eq 0
   echo Error: step: the current from vref leaves 0 to 3 mA at some code
   quit 1
 end
-let iref = -bvref#branch
-let iref_codes = iref[end3,end3]
-let good = 0
-let good = (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m)
-if good eq 0
-  echo Error: step: the current from vref leaves 0 to 3 mA at some code
-  quit 1
-end
-let iref = -bvref#branch
-let iref_codes = iref[end4,end4]
-let good = 0
-let good = (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m)
-if good eq 0
-  echo Error: step: the current from vref leaves 0 to 3 mA at some code
-  quit 1
-end
-let iref = -bvref#branch
-let iref_codes = iref[end5,end5]
-let good = 0
-let good = (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m)
-if good eq 0
-  echo Error: step: the current from vref leaves 0 to 3 mA at some code
-  quit 1
-end
 
 * settling into hold 1
-let first  = vecmax((time le 140n) * index)
-let window = vecmax((time le 145n) * index)
+let first  = vecmax((time le 60n) * index)
+let window = vecmax((time le 65n) * index)
 let before = vecmax((index ge first) * (index le window) * (v(b7) lt half) * index)
 let good = 0
 let good = (before ge first) and (before lt window) and (v(b7)[first] lt half)
@@ -424,8 +363,8 @@ let settled = time[outside] + miss[outside] * (time[inside] - time[outside]) / (
 let settle_rise_ns = (settled - edge) * 1e9
 
 * settling into hold 2
-let first  = vecmax((time le 260n) * index)
-let window = vecmax((time le 265n) * index)
+let first  = vecmax((time le 132n) * index)
+let window = vecmax((time le 137n) * index)
 let before = vecmax((index ge first) * (index le window) * (v(b7) gt half) * index)
 let good = 0
 let good = (before ge first) and (before lt window) and (v(b7)[first] gt half)
@@ -452,24 +391,162 @@ end
 let inside  = outside + 1
 let settled = time[outside] + miss[outside] * (time[inside] - time[outside]) / (miss[outside] - miss[inside])
 let settle_fall_ns = (settled - edge) * 1e9
+set settle_plot = $curplot
+
+* glitch transient
+* The bits step to the mid-scale codes, again from rest, and the band of
+* the settled check is the one of the settling transient.
+alter @ve0[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
+alter @ve1[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
+alter @ve2[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
+alter @ve3[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
+alter @ve4[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
+alter @ve5[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
+alter @ve6[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
+alter @ve7[pwl] = [ 0 0 70n 0 70.1n 1 110n 1 110.1n 0 ]
+option reltol=1e-5
+tran 10p 150n 0 2000p
+let good = 0
+let good = time[length(time) - 1] ge 150n - 1p
+if good eq 0
+  echo Error: step: the transient stopped short
+  quit 1
+end
+let index = vector(length(time))
+let last  = length(time) - 1
+let half  = logic_high / 2
+let band = {$settle_plot}.band
+
+let end3   = vecmax((time le 70n) * index)
+let still3 = vecmax((time le 60n) * index)
+let level3 = v(out)[end3]
+let end4   = vecmax((time le 110n) * index)
+let still4 = vecmax((time le 100n) * index)
+let level4 = v(out)[end4]
+let end5   = vecmax((time le 150n) * index)
+let still5 = vecmax((time le 140n) * index)
+let level5 = v(out)[end5]
+
+* rails
+* vref is 0 V at the start, so out must start at rest, and it must stay
+* within one LSB of the rails throughout.
+let top = v(vref)[last]
+let good = 0
+let good = (abs(v(out)[0]) le top / 256) and (abs(bvref#branch[0]) le 1u)
+if good eq 0
+  echo Error: step: the transient does not start from rest
+  quit 1
+end
+let good = 0
+let good = (vecmin(v(out)) ge -top / 256) and (vecmax(v(out)) le top * 257 / 256)
+if good eq 0
+  echo Error: step: the output leaves the rails
+  quit 1
+end
+
+* settled levels
+let good = 0
+let good = abs(level3 - v(out)[still3]) le band * 0.01
+if good eq 0
+  echo Error: step: the output still moves at the end of hold 3
+  quit 1
+end
+let good = 0
+let good = abs(level4 - v(out)[still4]) le band * 0.01
+if good eq 0
+  echo Error: step: the output still moves at the end of hold 4
+  quit 1
+end
+let good = 0
+let good = abs(level5 - v(out)[still5]) le band * 0.01
+if good eq 0
+  echo Error: step: the output still moves at the end of hold 5
+  quit 1
+end
+
+* repeated codes
+let good = 0
+let good = abs(level5 - level3) le band * 0.1
+if good eq 0
+  echo Error: step: holds 3 and 5 of code 127 end at different levels
+  quit 1
+end
+
+* vref current at the end of every hold
+let iref = -bvref#branch
+let iref_codes = iref[end3,end3]
+let good = 0
+let good = (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m)
+if good eq 0
+  echo Error: step: the current from vref leaves 0 to 3 mA at some code
+  quit 1
+end
+let iref = -bvref#branch
+let iref_codes = iref[end4,end4]
+let good = 0
+let good = (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m)
+if good eq 0
+  echo Error: step: the current from vref leaves 0 to 3 mA at some code
+  quit 1
+end
+let iref = -bvref#branch
+let iref_codes = iref[end5,end5]
+let good = 0
+let good = (vecmin(iref_codes) ge -1u) and (vecmax(iref_codes) le 3m)
+if good eq 0
+  echo Error: step: the current from vref leaves 0 to 3 mA at some code
+  quit 1
+end
 
 * glitch into hold 4
-let first  = vecmax((time le 500n) * index)
-let high   = (level3 + level4) / 2 + abs(level3 - level4) / 2
-let low    = (level3 + level4) / 2 - abs(level3 - level4) / 2
-let excess = (v(out) - high + abs(v(out) - high)) / 2 + (low - v(out) + abs(low - v(out))) / 2
-let area   = integ(excess)
-let glitch_rise_pvs = (area[end4] - area[first]) * 1e12
+* The part outside the band is integrated exactly on the straight line
+* between time points, so the points where out re-enters the band need
+* no short time step.
+let first = vecmax((time le 70n) * index)
+let high  = (level3 + level4) / 2 + abs(level3 - level4) / 2
+let low   = (level3 + level4) / 2 - abs(level3 - level4) / 2
+let span  = time[first + 1, end4] - time[first, end4 - 1]
+let piece = span * 0
+let above_a = 1 * (v(out)[first, end4 - 1] - high)
+let above_b = 1 * (v(out)[first + 1, end4] - high)
+let over_a  = above_a gt 0
+let over_b  = above_b gt 0
+let gap     = abs(above_a - above_b) + (above_a eq above_b)
+let piece   = piece + span * (over_a * over_b * (above_a + above_b) / 2 + over_a * (1 - over_b) * above_a * above_a / (2 * gap) + (1 - over_a) * over_b * above_b * above_b / (2 * gap))
+let above_a = -1 * (v(out)[first, end4 - 1] - low)
+let above_b = -1 * (v(out)[first + 1, end4] - low)
+let over_a  = above_a gt 0
+let over_b  = above_b gt 0
+let gap     = abs(above_a - above_b) + (above_a eq above_b)
+let piece   = piece + span * (over_a * over_b * (above_a + above_b) / 2 + over_a * (1 - over_b) * above_a * above_a / (2 * gap) + (1 - over_a) * over_b * above_b * above_b / (2 * gap))
+let glitch_rise_pvs = mean(piece) * length(piece) * 1e12
 
 * glitch into hold 5
-let first  = vecmax((time le 620n) * index)
-let high   = (level4 + level5) / 2 + abs(level4 - level5) / 2
-let low    = (level4 + level5) / 2 - abs(level4 - level5) / 2
-let excess = (v(out) - high + abs(v(out) - high)) / 2 + (low - v(out) + abs(low - v(out))) / 2
-let area   = integ(excess)
-let glitch_fall_pvs = (area[end5] - area[first]) * 1e12
+* The part outside the band is integrated exactly on the straight line
+* between time points, so the points where out re-enters the band need
+* no short time step.
+let first = vecmax((time le 110n) * index)
+let high  = (level4 + level5) / 2 + abs(level4 - level5) / 2
+let low   = (level4 + level5) / 2 - abs(level4 - level5) / 2
+let span  = time[first + 1, end5] - time[first, end5 - 1]
+let piece = span * 0
+let above_a = 1 * (v(out)[first, end5 - 1] - high)
+let above_b = 1 * (v(out)[first + 1, end5] - high)
+let over_a  = above_a gt 0
+let over_b  = above_b gt 0
+let gap     = abs(above_a - above_b) + (above_a eq above_b)
+let piece   = piece + span * (over_a * over_b * (above_a + above_b) / 2 + over_a * (1 - over_b) * above_a * above_a / (2 * gap) + (1 - over_a) * over_b * above_b * above_b / (2 * gap))
+let above_a = -1 * (v(out)[first, end5 - 1] - low)
+let above_b = -1 * (v(out)[first + 1, end5] - low)
+let over_a  = above_a gt 0
+let over_b  = above_b gt 0
+let gap     = abs(above_a - above_b) + (above_a eq above_b)
+let piece   = piece + span * (over_a * over_b * (above_a + above_b) / 2 + over_a * (1 - over_b) * above_a * above_a / (2 * gap) + (1 - over_a) * over_b * above_b * above_b / (2 * gap))
+let glitch_fall_pvs = mean(piece) * length(piece) * 1e12
 
 * figures
+let settle_rise_ns = {$settle_plot}.settle_rise_ns
+let settle_fall_ns = {$settle_plot}.settle_fall_ns
 let settle_ns  = (settle_rise_ns + settle_fall_ns) / 2 + abs(settle_rise_ns - settle_fall_ns) / 2
 let glitch_pvs = (glitch_rise_pvs + glitch_fall_pvs) / 2 + abs(glitch_rise_pvs - glitch_fall_pvs) / 2
 echo trim_setting = $trim_setting

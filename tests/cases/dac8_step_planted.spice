@@ -8,6 +8,7 @@
 *   planted_rise_lsb  bump from 30 to 50 ns after the b7 edge into code 255
 *   planted_fall_lsb  bump from 30 to 50 ns after the b7 edge into code 0
 *   planted_full_ma   current from vref to vss, planted_full_ma * d / 255 mA
+*                     at vref = vdd, and in proportion to vref below it
 *
 * Bumps are in LSB of VREF / 256. A bump of A > 0.5 LSB moves the settling of
 * its direction to 50 + 2 ln(A / 0.5) ns (A = 0.51 gives 50.040 ns), while a
@@ -52,5 +53,5 @@ bbump  bump   vss v = v(vref,vss) / 256 * (
 * output and vref load
 bsrc   src    vss v = v(vref,vss) * (v(code,vss) + 0.5) / 256 + v(bump,vss)
 rout   src    out 1k
-bload  vref   vss i = {planted_full_ma} * 1m * v(code,vss) / 255
+bload  vref   vss i = {planted_full_ma} * 1m * v(code,vss) / 255 * v(vref,vss) / {vdd}
 .ends
