@@ -387,7 +387,9 @@ set settle_plot = $curplot
 
 * glitch transient
 * The bits step to the mid-scale codes, again from rest, and the band of
-* the settled check is the one of the settling transient.
+* the settled check is the one of the settling transient. The part of out
+* outside the band is integrated exactly on the straight line between time
+* points, so the points where out re-enters the band need no short step.
 alter @ve0[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
 alter @ve1[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
 alter @ve2[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
@@ -489,22 +491,20 @@ if good eq 0
 end
 
 * glitch into hold 4
-* The part outside the band is integrated exactly on the straight line
-* between time points, so the points where out re-enters the band need
-* no short time step.
-let first = vecmax((time le 70n) * index)
-let high  = (level3 + level4) / 2 + abs(level3 - level4) / 2
-let low   = (level3 + level4) / 2 - abs(level3 - level4) / 2
-let span  = time[first + 1, end4] - time[first, end4 - 1]
-let piece = span * 0
-let above_a = 1 * (v(out)[first, end4 - 1] - high)
-let above_b = 1 * (v(out)[first + 1, end4] - high)
+let first  = vecmax((time le 70n) * index)
+let finish = end4
+let high   = (level3 + level4) / 2 + abs(level3 - level4) / 2
+let low    = (level3 + level4) / 2 - abs(level3 - level4) / 2
+let span   = time[first + 1, finish] - time[first, finish - 1]
+let piece  = span * 0
+let above_a = v(out)[first, finish - 1] - high
+let above_b = v(out)[first + 1, finish] - high
 let over_a  = above_a gt 0
 let over_b  = above_b gt 0
 let gap     = abs(above_a - above_b) + (above_a eq above_b)
 let piece   = piece + span * (over_a * over_b * (above_a + above_b) / 2 + over_a * (1 - over_b) * above_a * above_a / (2 * gap) + (1 - over_a) * over_b * above_b * above_b / (2 * gap))
-let above_a = -1 * (v(out)[first, end4 - 1] - low)
-let above_b = -1 * (v(out)[first + 1, end4] - low)
+let above_a = low - v(out)[first, finish - 1]
+let above_b = low - v(out)[first + 1, finish]
 let over_a  = above_a gt 0
 let over_b  = above_b gt 0
 let gap     = abs(above_a - above_b) + (above_a eq above_b)
@@ -512,22 +512,20 @@ let piece   = piece + span * (over_a * over_b * (above_a + above_b) / 2 + over_a
 let glitch_rise_pvs = mean(piece) * length(piece) * 1e12
 
 * glitch into hold 5
-* The part outside the band is integrated exactly on the straight line
-* between time points, so the points where out re-enters the band need
-* no short time step.
-let first = vecmax((time le 110n) * index)
-let high  = (level4 + level5) / 2 + abs(level4 - level5) / 2
-let low   = (level4 + level5) / 2 - abs(level4 - level5) / 2
-let span  = time[first + 1, end5] - time[first, end5 - 1]
-let piece = span * 0
-let above_a = 1 * (v(out)[first, end5 - 1] - high)
-let above_b = 1 * (v(out)[first + 1, end5] - high)
+let first  = vecmax((time le 110n) * index)
+let finish = end5
+let high   = (level4 + level5) / 2 + abs(level4 - level5) / 2
+let low    = (level4 + level5) / 2 - abs(level4 - level5) / 2
+let span   = time[first + 1, finish] - time[first, finish - 1]
+let piece  = span * 0
+let above_a = v(out)[first, finish - 1] - high
+let above_b = v(out)[first + 1, finish] - high
 let over_a  = above_a gt 0
 let over_b  = above_b gt 0
 let gap     = abs(above_a - above_b) + (above_a eq above_b)
 let piece   = piece + span * (over_a * over_b * (above_a + above_b) / 2 + over_a * (1 - over_b) * above_a * above_a / (2 * gap) + (1 - over_a) * over_b * above_b * above_b / (2 * gap))
-let above_a = -1 * (v(out)[first, end5 - 1] - low)
-let above_b = -1 * (v(out)[first + 1, end5] - low)
+let above_a = low - v(out)[first, finish - 1]
+let above_b = low - v(out)[first + 1, finish]
 let over_a  = above_a gt 0
 let over_b  = above_b gt 0
 let gap     = abs(above_a - above_b) + (above_a eq above_b)

@@ -165,11 +165,11 @@ def settling(variant, number, rising, name):
     ]
 
 
-def clipped(edge, earlier, later, sign):
+def clipped(beyond):
     """Area of out beyond one edge of the band on each segment, with out linear between points."""
     return [
-        f"let above_a = {sign} * (v(out)[{earlier}] - {edge})",
-        f"let above_b = {sign} * (v(out)[{later}] - {edge})",
+        f"let above_a = {beyond.format(point='first, finish - 1')}",
+        f"let above_b = {beyond.format(point='first + 1, finish')}",
         "let over_a  = above_a gt 0",
         "let over_b  = above_b gt 0",
         "let gap     = abs(above_a - above_b) + (above_a eq above_b)",
@@ -183,19 +183,16 @@ def glitch(number, name):
     first = len(SETTLE_HOLDS_NS)
     start = starts_ns(GLITCH_HOLDS_NS)[number - first]
     old, new = f"level{number - 1}", f"level{number}"
-    earlier, later = f"first, end{number} - 1", f"first + 1, end{number}"
     return [
         f"* glitch into hold {number}",
-        "* The part outside the band is integrated exactly on the straight line",
-        "* between time points, so the points where out re-enters the band need",
-        "* no short time step.",
-        f"let first = vecmax((time le {start:g}n) * index)",
-        f"let high  = ({old} + {new}) / 2 + abs({old} - {new}) / 2",
-        f"let low   = ({old} + {new}) / 2 - abs({old} - {new}) / 2",
-        f"let span  = time[{later}] - time[{earlier}]",
-        "let piece = span * 0",
-        *clipped("high", earlier, later, 1),
-        *clipped("low", earlier, later, -1),
+        f"let first  = vecmax((time le {start:g}n) * index)",
+        f"let finish = end{number}",
+        f"let high   = ({old} + {new}) / 2 + abs({old} - {new}) / 2",
+        f"let low    = ({old} + {new}) / 2 - abs({old} - {new}) / 2",
+        "let span   = time[first + 1, finish] - time[first, finish - 1]",
+        "let piece  = span * 0",
+        *clipped("v(out)[{point}] - high"),
+        *clipped("low - v(out)[{point}]"),
         f"let {name} = mean(piece) * length(piece) * 1e12",
     ]
 
@@ -234,7 +231,9 @@ def glitch_transient(variant):
     lines = [
         "* glitch transient",
         "* The bits step to the mid-scale codes, again from rest, and the band of",
-        "* the settled check is the one of the settling transient.",
+        "* the settled check is the one of the settling transient. The part of out",
+        "* outside the band is integrated exactly on the straight line between time",
+        "* points, so the points where out re-enters the band need no short step.",
     ]
     lines += [f"alter @ve{bit}[pwl] = [ {edges(codes, GLITCH_HOLDS_NS, bit)} ]" for bit in range(variant.bits)]
     lines += [
