@@ -24,9 +24,9 @@ GLITCH_HOLDS_NS = (50, 40, 40)
 # The settling figure moves by under 0.002 ns from a reltol of 1e-5 to 1e-4,
 # while the glitch areas move by 1 to 2 %, so only the glitch transient keeps
 # 1e-5. Settling needs the short step limit for the integration of its tail,
-# not for interpolation, because at 1 ns the figure comes out 0.1 ns early.
-# The glitch areas are integrated exactly between time points, so they need
-# no short limit.
+# not for interpolation, because at 1 ns the figure comes out up to 0.1 ns
+# early. The glitch areas are integrated exactly between time points, so
+# they need no short limit.
 SETTLE_RELTOL  = "1e-4"
 GLITCH_RELTOL  = "1e-5"
 SETTLE_STEP_PS = 200
