@@ -165,21 +165,22 @@ def test_binary_code_error_moves_its_column_in_a_sample(tmp_path):
     assert result["inl_lsb"] == pytest.approx(0.3, abs=1e-6)
 
 
-def garbled(variant, folder, table, missing, repeated):
-    """The static deck with one code of a sweep table swapped for a repeat of another.
+def garbled(variant, folder, bench, missing, repeated, table="word"):
+    """A bench deck with one code of a sweep table swapped for a repeat of another.
 
-    table is every (the corners) or measured (a sample).
+    table names the B source of the table: word in the rout deck, every (the
+    corners) or measured (a sample) in the static deck.
     """
-    text = (ROOT / "benches" / variant / "static.sp").read_text()
+    text = (ROOT / "benches" / variant / f"{bench}.sp").read_text()
     order = every_code(VARIANTS[variant]) if table == "every" else sweep_codes(VARIANTS[variant])
     line = next(line for line in text.splitlines() if line.startswith(f"b{table} "))
     listed = "compose sweep_code values " + " ".join(str(code) for code in order) + "\n"
     point = order.index(missing)
-    assert f"{point}, {missing}," in line and text.count(listed) == 1
+    assert f"{point}, {missing}," in line and listed in text
     swapped = " ".join(str(repeated if code == missing else code) for code in order)
     text = text.replace(line, line.replace(f"{point}, {missing},", f"{point}, {repeated},"))
     text = text.replace(listed, f"compose sweep_code values {swapped}\n")
-    path = Path(folder) / "garbled" / "static.sp"
+    path = Path(folder) / "garbled" / f"{bench}.sp"
     path.parent.mkdir()
     path.write_text(text)
     return path
@@ -190,7 +191,7 @@ def garbled(variant, folder, table, missing, repeated):
     (SAMPLE, "measured", "the sweep behind vout does not hold each measured code once")],
     ids=["corner", "sample"])
 def test_garbled_code_table_fails(corner, table, message, tmp_path):
-    deck = garbled("dac8", tmp_path, table, 31, 16)
+    deck = garbled("dac8", tmp_path, "static", 31, 16, table)
     params = {"vdd": VREF, "vlogic": 1.8, "cload": "2p", "dnl_limit": LIMIT}
     with pytest.raises(DeckError) as error:
         run_deck(deck, [CASES / "dac8_ideal.spice"], tmp_path, params, corner=corner)

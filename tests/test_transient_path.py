@@ -243,7 +243,7 @@ def test_selection_on_the_dipped_path(tmp_path, logs):
     (SAMPLE, "measured", 46, "the sweep behind vout does not hold each measured code once")],
     ids=["corner", "sample"])
 def test_garbled_code_table_fails_on_the_dipped_path(corner, table, count, message, tmp_path, logs):
-    deck = garbled("dac8", tmp_path, table, 31, 16)
+    deck = garbled("dac8", tmp_path, "static", 31, 16, table)
     with pytest.raises(DeckError) as error:
         run_bench("static", "dac8", "dac8_ideal.spice", tmp_path, deck=deck, corner=corner)
 
@@ -256,7 +256,8 @@ def test_read_between_whole_codes_fails(tmp_path, logs):
     # each read taken one sweep point after its code
     text = committed("static", "dac8").read_text()
     line = "  let full = (point + 10) * dip_steps\n"
-    assert text.count(line) == 1
+    # one sweep for the corners and one for a sample
+    assert text.count(line) == 2
     deck = tmp_path / "shifted" / "static.sp"
     deck.parent.mkdir()
     deck.write_text(text.replace(line, "  let full = (point + 10) * dip_steps + 1\n"))
