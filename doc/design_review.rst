@@ -897,6 +897,17 @@ corners, and timed the deck's paths on them.
      - Fix
      - Covered by
      - Status
+   * - 56
+     - (From section 10.) A tenfold weaker NMOS of the binary MSB switch
+       reads under the inl limit when only 46 codes are measured.
+     - high
+     - The corners measure every code (plan changes, section 8.2), which
+       reads the switch at 0.554 LSB at ss on the schematic, so the inl row
+       fails there. The mismatch samples keep the 46 codes and read it at
+       0.295 LSB at tt, which stays a listed miss and an open study row.
+     - ``tests/test_static_deck.py`` (weak b3 switch at a corner, and in a
+       sample as a listed miss)
+     - closed at the corners, open in the samples
    * - 61
      - At ff every code takes the transient staircase, 10,440 ns against
        2,040 ns for 46 codes (58,770 solver iterations against 11,037 on
@@ -904,9 +915,14 @@ corners, and timed the deck's paths on them.
        static run on the extracted block, twice more for the faults that
        run the static bench, while the change stated no cost.
      - high
-     - FF_FIX
-     - FF_COVER
-     - FF_STATUS
+     - Above a VREF of 3.4 V the dc sweeps dip ``vref`` to 3.0 V between
+       codes (plan changes, section 8.5), so every ff run stays in dc and
+       the staircase is only the fallback. Every code stays at ff, so that
+       the inl and dnl rows hold every code at every corner. The cost of
+       every run is in the time ledger (plan changes, section 8.9).
+     - ``tests/test_transient_path.py`` (dipped path), static runs at ff in
+       the sign-off, CI run in the closing note
+     - closed
    * - 62
      - The change's table set the full sweep at tt without mismatch
        against the rebuild of sample 1 with mismatch, and its catch rested
@@ -927,3 +943,81 @@ codes agree), the hand estimate of the short unary path (3.923 LSB, 3.925
 on the reader's stand-in), the branch on ``MC_MM_SWITCH`` (the kit's tt
 section takes every code, tt_mm the 46 codes), the stopped-sweep, rails
 and vref current guards on both paths, and the two end-code indices.
+
+12 Review of the shorter benches and the dc sweeps at ff
+========================================================
+
+Sections 8.4 to 8.8 of the plan changes (the shorter step and level shifter
+benches, the dipped dc sweeps at ff, the supply meshes and the tests) were
+reviewed after they were first run, by a reader who had no part in them and
+got only the plan, the style rules and those sections with the generated
+step, level shifter and static decks. The reader ran four small stand-ins
+and worked the rest by hand from the change's own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 25 24 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 63
+     - The step run misses its time share: 272 s at tt on the extracted
+       block against 180 s, and at ff each trim sweep grows from 18 to 273
+       dc points, about 307 s in all by the change's own rates. No ss or ff
+       time of the new deck was given.
+     - medium
+     - The run times of every bench at every corner are in the time ledger
+       (plan changes, section 8.9) from a clean-clone CI run. Choosing the
+       setting once per corner and passing it to the step and supply
+       benches is not open to them, because each bench of the sign-off runs
+       on its own. gouldr:study:ci_time holds the miss.
+     - CI run in the closing note
+     - open
+   * - 64
+     - The glitch run ended 40 ns after the 128 to 127 edge, where the old
+       bench held 120 ns, so a 3 LSB bump 41 to 49 ns after the edge read
+       42.87 pV*s on the reader's stand-in against 153.9 with a 120 ns hold.
+     - low
+     - The two glitch holds after the edges are 72 ns, as long as the
+       full-scale ones, so a disturbance that ends 50 ns after an edge lies
+       inside the run.
+     - ``tests/test_step_deck.py`` (a late glitch inside the hold is
+       counted, and its exact area, read 1.6 % high at the 2 ns step limit,
+       is a listed miss)
+     - closed
+   * - 65
+     - The decks said that the fallback staircase reads within 1e-4 LSB of
+       a tight dc sweep, where section 8.5 measured 2.8e-4 LSB at ff on the
+       extracted block.
+     - low
+     - The deck comment now gives both measurements (1e-4 LSB on the
+       schematic at tt, 3e-4 LSB on the extracted block at ff).
+     - this document, plan changes section 8.5
+     - closed
+   * - 66
+     - On the reader's stand-in at ss with 120 fF on each gate net, a delay
+       of 2.0 ns left the gate net under 90 % of VREF at the idle and
+       release checks of the 20 ns level shifter bench, which would void
+       the run instead of printing its figure.
+     - low
+     - None in the bench. The sign-off's own run at ss on the extracted
+       block measures the figure (time ledger, section 8.9), and a void
+       would fail the level_shifter row, which stands open in the pending
+       list with its figure.
+     - level shifter run at ss in the CI run of the closing note
+     - open
+
+The reader also found these parts sound: the dip arithmetic (``vref`` is
+exactly VREF at whole values and 3.0 V halfway, where the code and the
+trim bits change, and a 1/16 step adds up exactly), no new blind spot in
+the dipped sweep (a dc point has no memory, so a false root at a dip point
+either returns by the next whole code or meets the guards there), settling
+at ss (residual about 4e-9 LSB at the settled check, 0.009 ns early at the
+200 ps limit), the glitch integral at a 2 ns step limit (0.03 % from a
+10 ps run), the starts from rest of both transients, and the guards of the
+glitch run.
+

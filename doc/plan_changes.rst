@@ -756,3 +756,173 @@ other path, and the output sees 16.25 g in all. The step into code 128 adds
 t8 and drops 15/16 of the ladder, so it is 0.3125 / 16.25 of VREF, which is
 4.923 LSB against an endpoint LSB of 1.000 LSB, a DNL of 3.923 LSB at every
 corner. The b7 fault stays on the inl row.
+
+8.4 Shorter step bench
+----------------------
+
+The step bench of the plan's section 8.2 held six codes for 120 ns each in
+one transient of 740 ns at a 100 ps step limit, so most of its time points
+were set by the step limit in holds where ``out`` no longer moves (8,316
+points and 25,860 Newton iterations at tt on the extracted block, 673 s on
+one thread). After the trim selection, which is unchanged, the bench now
+runs two transients. Each starts from rest at ``vref`` 0 V with gmin
+stepping and holds its first code through the 20 ns ``vref`` ramp. The
+following table gives the two runs for ``gouldr_dac8`` (``gouldr_dac6``
+takes codes 0, 63, 0 and 31, 32, 31).
+
+==========  ==========================  ======  ==========  ==============================
+Transient   Codes (hold in ns)          reltol  Step limit  Figures
+==========  ==========================  ======  ==========  ==============================
+Settling    0 (40), 255 (72), 0 (72)    1e-4    200 ps      settle_rise_ns, settle_fall_ns
+Glitch      127 (50), 128 (72), 127     1e-5    2 ns        glitch_rise_pvs, glitch_fall_pvs
+            (72)
+==========  ==========================  ======  ==========  ==============================
+
+The definitions of the figures are unchanged. Each level is ``out`` at the
+end of its hold, and the settled check requires it to lie within a hundredth
+of the band of ``out`` 10 ns earlier. Every hold after an edge must outlast
+a disturbance that ends 50 ns after the edge, plus that look-back, which is
+what the stand-in tests of a late bump and a late glitch hold. The glitch
+holds after the edges were 40 ns when the figures below were run and are
+72 ns since the design review (finding 64). Final values are not taken from
+dc points, because on the extracted block a dc iteration costs about four
+times a transient one and the holds are needed for the late-bump cases
+anyway. The settling figure moves by under 0.002 ns between a reltol of 1e-5
+and 1e-4, while the glitch areas move by 0.9 and 1.7 %, so only the glitch
+run keeps 1e-5. The settling run keeps a short step limit for the tail,
+because at 1 ns the figure read up to 0.1 ns early and at 300 ps 0.012 ns
+early. The glitch area is integrated exactly on the straight line between
+time points, which took its error at a 1 ns limit from 1.09 % to 0.04 %.
+Every guard of the bench applies in both runs. The following figures come
+from ``signoff sim signoff/dac8.toml step``, with the old deck at 9e9ba31
+and the new one at 2d4a14a.
+
+===================  ====================  ====================
+Run                  settle_ns old / new   glitch_pvs old / new
+===================  ====================  ====================
+tt, schematic        15.777 / 15.773       17.440 / 17.432
+ss, schematic        17.884 / 17.880       21.023 / 21.026
+ff, schematic        14.406 / 14.402       11.837 / 11.836
+tt, extracted        18.046 / 18.042       74.293 / 74.317
+===================  ====================  ====================
+
+At tt on the extracted block a run takes 272 s on one thread against 673 s,
+which misses the 3 minutes that the run was given. Of the 272 s, 36 s is
+reading the netlist, 34 s the trim selection, 33 s the two starts from rest,
+106 s the settling run and 65 s the glitch run. A start with ``uic`` would
+save about 30 s but draws 58 mA from ``vref`` at the start and fails the
+at-rest guard, and a 300 ps step limit would save about 20 s but read the
+0.51 LSB late-bump case 0.14 ns early.
+
+8.5 DC sweeps at ff
+-------------------
+
+ngspice starts each point of a dc sweep from an extrapolation of the two
+points before. After a level shifter flips, or after a step of ``vref`` that
+the extrapolation does not expect, devices are evaluated beyond the rails,
+and once a device holds 3.5 V the 4 V clamp of its drain voltage no longer
+applies. At VREF 3.6 V the binary ladder nodes then reach about 1e10 V,
+where the stripe current saturates against the 1 TOhm shunt, and the false
+root is accepted with ``out`` at 4.73 V. The same sweep runs clean at 3.4 V
+and 3.2 V. Three points per code (3.4, 3.6 and 3.4 V) still left the branch
+at 11 of 46 codes, and a nested sweep of the three levels restarted every
+outer step cold.
+
+Above a VREF of 3.4 V, ``vref`` therefore dips to 3.0 V between whole values
+of the code and of the trim selection, as a cosine over 16 sweep points, so
+every code and setting changes at 3.0 V and is read at VREF. Eight points a
+code left the branch, and 12 and 16 ran clean. At 3.4 V and below the sweep
+keeps one point a code. The reads are taken only at whole values at full
+VREF, and the run is voided when a sweep stops short or a read is off a
+whole value or below VREF. The transient staircase of section 4.4 stays as
+the fallback of a dc run that leaves its branch. The static, rout, step and
+supply benches at ff now run in dc, and no ff run of them took the
+staircase. The following figures compare the two paths at ff on
+``gouldr_dac8``.
+
+=========================  ==================  ==================  ==========
+Run                        Staircase           Dipped dc           Time
+=========================  ==================  ==================  ==========
+static, schematic          INL 0.042659 LSB    INL 0.042658 LSB    89 / 42 s
+rout, schematic            964.73 to 966.44    964.73 to 966.44    154 / 88 s
+static, extracted, 46      INL 0.142066 LSB    INL 0.142180 LSB    394 / 148 s
+codes
+rout, extracted            975.19 to 978.38    975.54 to 978.27    538 / 428 s
+=========================  ==================  ==================  ==========
+
+The schematic rows come from ``signoff sim`` at ff, and the extracted rows
+from ``signoff sim`` on the dipped deck and from the staircase deck run by
+hand on the same netlist, each on one thread beside other runs. A dipped
+run at a reltol of 1e-7 agrees with the dipped path at 1e-5 within 7.1e-9
+LSB on the extracted block, while the staircase lies up to 2.8e-4 LSB off
+at code 128, which also explains the 0.44 Ohm difference of Rout there.
+
+8.6 Shorter level shifter bench
+-------------------------------
+
+The level shifter bench runs 20 ns of transient in place of 50 ns. ``vref``
+rises over 2 ns from the gmin-stepped operating point at 0 V, every input
+rises at 5 ns and falls at 15 ns, and the step limit (10 ps), the 1 ns
+windows and the 10 % rail checks are unchanged. The code is held for 10 ns,
+because the delays after the falling edge depend on how far ``out`` and the
+trim have settled: a 5 ns hold moved them by up to 10.5 ps at ss on the
+schematic, and 8 ns by up to 1.3 ps. The following figures compare the two
+benches on ``gouldr_dac8``.
+
+=============================  ==============  ==============  =============
+Run                            50 ns bench     20 ns bench     Worst
+=============================  ==============  ==============  =============
+Schematic, tt                  1.166276 ns     1.166276 ns     gt1 rise
+Schematic, ss                  1.418223 ns     1.418242 ns     gt15 fall
+Extracted, tt                  1.699733 ns     1.699733 ns     gt1 rise
+Extracted, tt, ngspice time    325 s           154 s
+=============================  ==============  ==============  =============
+
+The schematic rows come from ``signoff sim signoff/dac8.toml shifter
+--schematic`` at each corner, and the extracted rows from ``signoff sim
+signoff/dac8.toml shifter --corner tt``, each beside one other run. Every one
+of the 44 extracted delays moved by 0.185 ps or less.
+
+8.7 Supply meshes
+-----------------
+
+The extracted ``gouldr_dac8`` holds 32,475 resistors, 16,530 of them on
+``vss``, 9,409 on ``vref`` and 1,366 on ``vlogic``. Magic writes 173,291
+resistors before the sign-off's reduction, and the count that is left
+follows the device terminals rather than the drawn pieces: ``vss`` keeps
+1,055 terminal nodes (528 of them device bulk terminals) and ``vref`` 720,
+each with about 20 resistors. The substrate between the rings is part of the
+mesh at every tap contact. The array's p-tap ring contacted at every fourth
+stripe only, and the shifter's NMOS rings contacted on their ``vss`` side
+only, cut ``vss`` to 14,848 resistors (all 30,793), with DRC, LVS and the
+wiring on ``core`` and ``out`` unchanged, but ten warm dc points of the static
+deck cost the same before and after (2.1 to 2.2 s a point beside other runs).
+That change was not kept, because it thins the substrate ties beside the
+logic for no gain in run time.
+
+The cost of an extracted run lies elsewhere. In ngspice's own figures for
+the static deck at tt on the extracted block, the subcircuit and parameter
+expansion of the netlist took 55 s and parsing 16 s of 211 s of CPU beside
+other runs, and 6,004 Newton iterations for 266 sweep points took 103 s of
+matrix load, with factor and solve under 1 s. Reading the same deck without the
+extracted resistors and capacitors took 25 s of CPU against 33 s with them,
+so most of the reading is the kit's device subcircuits, 1,190 of them after
+extraction. A
+``.nodeset all=0`` costs a search of every node at each node in the iterations
+that apply it, but removing it or keeping it on ``out`` alone left the run
+time of that deck unchanged (303 to 307 s beside other runs) and its figures
+equal to nine digits, so it stays.
+
+8.8 Tests
+---------
+
+pytest runs on two pytest-xdist workers, and the tests that read no sign-off
+run go ahead of the sign-off in ``make check``, so that a broken generator
+fails in minutes. Tests that share one simulation carry one xdist group.
+The stand-in decks read the kit's corner section written out in place,
+as the sign-off writes its decks, where ngspice's ``.lib`` took about 5 s of
+each run to read every section. The tests of the extracted unit read the
+sign-off's own unit runs and netlist instead of extracting the unit again.
+On this machine beside other runs, the suite took 17 min 23 s and 1,089 s
+of CPU on one worker before, and 2 min 44 s and 300 s of CPU on two workers
+after, without the tests that read sign-off runs.

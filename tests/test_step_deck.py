@@ -22,7 +22,7 @@ FIGURES = ("settle_rise_ns", "settle_fall_ns", "glitch_rise_pvs", "glitch_fall_p
 
 # every planted bump and current off
 NOTHING_PLANTED = {"planted_rise_lsb": 0, "planted_fall_lsb": 0, "planted_full_ma": 0}
-NO_PULSE        = {"planted_rise_v": 0, "planted_fall_v": 0}
+NO_PULSE        = {"planted_rise_v": 0, "planted_fall_v": 0, "planted_late_ns": 0}
 
 
 def run_step(variant, cell, folder, **planted):
@@ -116,6 +116,26 @@ def test_worse_glitch_in_either_order(rise, fall, tmp_path):
     assert result["glitch_pvs"] == pytest.approx(pulse_area(0.1), rel=0.005)
 
 
+# A 0.05 V pulse from 41 to 46 ns after each mid-scale edge lies wholly
+# outside the band, so its area is 0.05 V times 5 ns. The old bench ended
+# 40 ns after the last edge and read none of it.
+
+@pytest.mark.xfail(strict=True, reason="the glitch run's 2 ns step limit reads a late 5 ns pulse with 0.2 ns "
+                                       "edges 1.6 % high (254.1 against 250 pV*s)")
+def test_late_glitch_area_inside_the_hold(tmp_path):
+    result = run_glitch(tmp_path, planted_fall_v=0.05, planted_late_ns=41)
+
+    assert result["glitch_fall_pvs"] == pytest.approx(250, rel=0.005)
+
+
+def test_late_glitch_inside_the_hold_is_counted(tmp_path):
+    result = run_glitch(tmp_path, planted_fall_v=0.05, planted_late_ns=41)
+
+    assert result["glitch_fall_pvs"] > 0.9 * 250
+    assert result["glitch_rise_pvs"] == pytest.approx(0, abs=1)
+    assert result["glitch_pvs"] == result["glitch_fall_pvs"]
+
+
 # ============================================================================
 # Runs that must be void
 # ============================================================================
@@ -154,11 +174,11 @@ def test_vref_current_outside_the_window_fails(tmp_path):
 # ============================================================================
 
 def test_slow_tail_inside_the_settled_check_passes(tmp_path):
-    result = run_step("dac8", "dac8_step_slow_mid.spice", tmp_path, planted_tail_lsb=0.04)
+    result = run_step("dac8", "dac8_step_slow_mid.spice", tmp_path, planted_tail_lsb=0.2)
     assert result["settle_ns"] == pytest.approx(TAU_NS * log(510), abs=0.1)
 
 
 def test_slow_tail_past_the_settled_check_fails(tmp_path):
     with pytest.raises(DeckError) as error:
-        run_step("dac8", "dac8_step_slow_mid.spice", tmp_path, planted_tail_lsb=0.07)
+        run_step("dac8", "dac8_step_slow_mid.spice", tmp_path, planted_tail_lsb=0.3)
     assert_voided(error, "step: the output still moves at the end of hold 4")

@@ -199,7 +199,8 @@ alter @vcode[pwl] = [ 0 19 ]
 alter @vsel[pwl] = [ 0 -10 200n 0 280n 0 281n 1 360n 1 361n 2 440n 2 441n 3 520n 3 521n 4 600n 4 601n 5 680n 5 681n 6 760n 6 761n 7 ]
 alter @itest[pulse] = [ 0 10u 240n 1n 1n 39n 80n ]
 * The reltol of the dc sweeps would hold the steps far below the cap. At
-* 1e-3 every code reads within 1e-4 LSB of a dc sweep at a reltol of 1e-7.
+* 1e-3 every code read within 1e-4 LSB of a dc sweep at a reltol of 1e-7 on
+* the schematic at tt, and within 3e-4 LSB on the extracted block at ff.
 option reltol=1e-3
 tran 1n 840n 0 1n uic
 let good = 0
@@ -375,7 +376,8 @@ alter vsel dc = $trim_index
 alter @vsel[pulse] = [ $trim_index $trim_index 280n 1n 1n 78n 80n ]
 alter @itest[pulse] = [ 0 10u 240n 1n 1n 39n 80n ]
 * The reltol of the dc sweeps would hold the steps far below the cap. At
-* 1e-3 every code reads within 1e-4 LSB of a dc sweep at a reltol of 1e-7.
+* 1e-3 every code read within 1e-4 LSB of a dc sweep at a reltol of 1e-7 on
+* the schematic at tt, and within 3e-4 LSB on the extracted block at ff.
 option reltol=1e-3
 tran 1n 2920n 0 1n uic
 let good = 0

@@ -168,7 +168,8 @@ alter vsel dc = $trim_index
 * step is taken with short time steps and the latches' flips are resolved.
 alter @vsel[pulse] = [ $trim_index $trim_index 240n 1n 1n 38n 40n ]
 * The reltol of the dc sweeps would hold the steps far below the cap. At
-* 1e-3 every code reads within 1e-4 LSB of a dc sweep at a reltol of 1e-7.
+* 1e-3 every code read within 1e-4 LSB of a dc sweep at a reltol of 1e-7 on
+* the schematic at tt, and within 3e-4 LSB on the extracted block at ff.
 option reltol=1e-3
 tran 1n 2760n 0 1n uic
 let good = 0
@@ -259,7 +260,8 @@ alter vsel dc = $trim_index
 * step is taken with short time steps and the latches' flips are resolved.
 alter @vsel[pulse] = [ $trim_index $trim_index 240n 1n 1n 38n 40n ]
 * The reltol of the dc sweeps would hold the steps far below the cap. At
-* 1e-3 every code reads within 1e-4 LSB of a dc sweep at a reltol of 1e-7.
+* 1e-3 every code read within 1e-4 LSB of a dc sweep at a reltol of 1e-7 on
+* the schematic at tt, and within 3e-4 LSB on the extracted block at ff.
 option reltol=1e-3
 tran 1n 1560n 0 1n uic
 let good = 0

@@ -207,7 +207,8 @@ alter @ve7[pwl] = [ 0 0 ]
 alter @vsel[pwl] = [ 0 -10 200n 0 280n 0 281n 1 360n 1 361n 2 440n 2 441n 3 520n 3 521n 4 600n 4 601n 5 680n 5 681n 6 760n 6 761n 7 ]
 alter @itest[pulse] = [ 0 10u 240n 1n 1n 39n 80n ]
 * The reltol of the dc sweeps would hold the steps far below the cap. At
-* 1e-3 every code reads within 1e-4 LSB of a dc sweep at a reltol of 1e-7.
+* 1e-3 every code read within 1e-4 LSB of a dc sweep at a reltol of 1e-7 on
+* the schematic at tt, and within 3e-4 LSB on the extracted block at ff.
 option reltol=1e-3
 tran 1n 840n 0 1n uic
 let good = 0
@@ -459,18 +460,18 @@ set settle_plot = $curplot
 * the settled check is the one of the settling transient. The part of out
 * outside the band is integrated exactly on the straight line between time
 * points, so the points where out re-enters the band need no short step.
-alter @ve0[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
-alter @ve1[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
-alter @ve2[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
-alter @ve3[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
-alter @ve4[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
-alter @ve5[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
-alter @ve6[pwl] = [ 0 1 70n 1 70.1n 0 110n 0 110.1n 1 ]
-alter @ve7[pwl] = [ 0 0 70n 0 70.1n 1 110n 1 110.1n 0 ]
+alter @ve0[pwl] = [ 0 1 70n 1 70.1n 0 142n 0 142.1n 1 ]
+alter @ve1[pwl] = [ 0 1 70n 1 70.1n 0 142n 0 142.1n 1 ]
+alter @ve2[pwl] = [ 0 1 70n 1 70.1n 0 142n 0 142.1n 1 ]
+alter @ve3[pwl] = [ 0 1 70n 1 70.1n 0 142n 0 142.1n 1 ]
+alter @ve4[pwl] = [ 0 1 70n 1 70.1n 0 142n 0 142.1n 1 ]
+alter @ve5[pwl] = [ 0 1 70n 1 70.1n 0 142n 0 142.1n 1 ]
+alter @ve6[pwl] = [ 0 1 70n 1 70.1n 0 142n 0 142.1n 1 ]
+alter @ve7[pwl] = [ 0 0 70n 0 70.1n 1 142n 1 142.1n 0 ]
 option reltol=1e-5
-tran 10p 150n 0 2000p
+tran 10p 214n 0 2000p
 let good = 0
-let good = time[length(time) - 1] ge 150n - 1p
+let good = time[length(time) - 1] ge 214n - 1p
 if good eq 0
   echo Error: step: the transient stopped short
   quit 1
@@ -483,11 +484,11 @@ let band = {$settle_plot}.band
 let end3   = vecmax((time le 70n) * index)
 let still3 = vecmax((time le 60n) * index)
 let level3 = v(out)[end3]
-let end4   = vecmax((time le 110n) * index)
-let still4 = vecmax((time le 100n) * index)
+let end4   = vecmax((time le 142n) * index)
+let still4 = vecmax((time le 132n) * index)
 let level4 = v(out)[end4]
-let end5   = vecmax((time le 150n) * index)
-let still5 = vecmax((time le 140n) * index)
+let end5   = vecmax((time le 214n) * index)
+let still5 = vecmax((time le 204n) * index)
 let level5 = v(out)[end5]
 
 * rails
@@ -583,7 +584,7 @@ let piece   = piece + span * (over_a * over_b * (above_a + above_b) / 2 + over_a
 let glitch_rise_pvs = mean(piece) * length(piece) * 1e12
 
 * glitch into hold 5
-let first  = vecmax((time le 110n) * index)
+let first  = vecmax((time le 142n) * index)
 let finish = end5
 let high   = (level4 + level5) / 2 + abs(level4 - level5) / 2
 let low    = (level4 + level5) / 2 - abs(level4 - level5) / 2

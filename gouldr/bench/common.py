@@ -366,7 +366,8 @@ def run_transient(bench, what, stop):
     """A transient from rest on a 1 ns grid, voided when it stops short."""
     return [
         "* The reltol of the dc sweeps would hold the steps far below the cap. At",
-        "* 1e-3 every code reads within 1e-4 LSB of a dc sweep at a reltol of 1e-7.",
+        "* 1e-3 every code read within 1e-4 LSB of a dc sweep at a reltol of 1e-7 on",
+        "* the schematic at tt, and within 3e-4 LSB on the extracted block at ff.",
         "option reltol=1e-3",
         f"tran {STEP_NS}n {stop}n 0 {STEP_NS}n uic",
         *require(bench, f"time[length(time) - 1] ge {stop}n - 1p", f"the {what} transient stopped short"),

@@ -13,12 +13,12 @@ STILL    = 0.01
 AGREE    = 0.1
 
 # Each transient starts from rest, holds its first code through the vref ramp
-# and its first hold, and steps the code at the start of every later hold. A
-# full-scale hold must outlast a bump that ends 50 ns after the edge by the
-# look-back of the settled check and the bump's decay to a hundredth of the
-# band.
+# and its first hold, and steps the code at the start of every later hold.
+# Every hold after an edge must outlast a bump that ends 50 ns after the edge
+# by the look-back of the settled check and the bump's decay to a hundredth
+# of the band, so the glitch holds are as long as the full-scale ones.
 SETTLE_HOLDS_NS = (40, 72, 72)
-GLITCH_HOLDS_NS = (50, 40, 40)
+GLITCH_HOLDS_NS = (50, 72, 72)
 
 # solver settings
 # The settling figure moves by under 0.002 ns from a reltol of 1e-5 to 1e-4,

@@ -10,6 +10,7 @@
 *   planted_rise_v  pulse of this height for W = 5 ns from every step of the
 *                   code up through 127.5
 *   planted_fall_v  pulse of this depth for W = 5 ns from every step down
+*   planted_late_ns start of both pulses after their step, 0 for at once
 *
 * Pulses of 0.1 V or less stay between the two levels of a full-scale edge,
 * so only the mid-scale edges carry a glitch. A pulse of P on a step of
@@ -17,7 +18,9 @@
 * after the edge, and the area outside it is exactly P (W - tau ln(1 + L / P)).
 * At VREF 3.3 V that is 475.75 pV*s for 0.1 V and 227.06 pV*s for 0.05 V. The step deck must print the area of
 * each edge and the larger as glitch_pvs. A pulse of 5 V takes out above the
-* rails, and the deck must void the run without a figure.
+* rails, and the deck must void the run without a figure. A late pulse lies
+* wholly outside the band once out has settled, so its area is P W
+* (250 pV*s for 0.05 V).
 
 .subckt gouldr_dac8 b0 b1 b2 b3 b4 b5 b6 b7 trim0 trim1 trim2 out vref vlogic vss
 
@@ -61,9 +64,17 @@ cfall  fall   vss 1p
 rfall  fall   vss 1g
 
 * pulses for 5 ns from every step of the code through 127.5, each ending in
-* a 0.2 ns ramp centred on 5 ns that a 100 ps time step resolves
-bpulse pulse  vss v = {planted_rise_v} * u(v(code,vss) - 127.5) * max(0, min(1, (5.1 - v(rise,vss)) / 0.2))
-+                   - {planted_fall_v} * (1 - u(v(code,vss) - 127.5)) * max(0, min(1, (5.1 - v(fall,vss)) / 0.2))
+* a 0.2 ns ramp centred on 5 ns that a 100 ps time step resolves, and a late
+* pulse also starting in a 0.2 ns ramp centred on its start, at codes 127 and
+* 128 only, because on a settled full-scale level it would leave the rails
+bstart start  vss v = {planted_late_ns} > 0 ? 1 : 0
+bmid   mid    vss v = u(v(code,vss) - 126.5) * u(128.5 - v(code,vss))
+bpulse pulse  vss v = (1 - v(start,vss) + v(start,vss) * v(mid,vss)) * {planted_rise_v} * u(v(code,vss) - 127.5)
++                   * max(0, min(1, ({planted_late_ns} + 5.1 - v(rise,vss)) / 0.2))
++                   * (1 - v(start,vss) + v(start,vss) * max(0, min(1, (v(rise,vss) - {planted_late_ns} + 0.1) / 0.2)))
++                   - (1 - v(start,vss) + v(start,vss) * v(mid,vss)) * {planted_fall_v} * (1 - u(v(code,vss) - 127.5))
++                   * max(0, min(1, ({planted_late_ns} + 5.1 - v(fall,vss)) / 0.2))
++                   * (1 - v(start,vss) + v(start,vss) * max(0, min(1, (v(fall,vss) - {planted_late_ns} + 0.1) / 0.2)))
 
 * output
 bsrc   src    vss v = v(vref,vss) * (v(code,vss) + 0.5) / 256 + v(pulse,vss)

@@ -7,11 +7,11 @@
 * The parameter must be given by the test.
 *
 * Behind the 2 ns of the load the tail on out is about 20 / 18 of the tail on
-* src. Over the last 10 ns of a 40 ns hold, from 30 to 40 ns after the edge,
-* it falls by (20 / 18) (exp(-1.5) - exp(-2)) = 0.098 of its size, and the
+* src. Over the last 10 ns of a 72 ns hold, from 62 to 72 ns after the edge,
+* it falls by (20 / 18) (exp(-3.1) - exp(-3.6)) = 0.0197 of its size, and the
 * step deck's settled check allows 0.005 LSB (a hundredth of its 0.5 LSB
-* band). A tail of 0.04 LSB falls by 0.0039 LSB and passes, one of 0.07 LSB
-* falls by 0.0068 LSB, and the deck must void the run at hold 4.
+* band). A tail of 0.2 LSB falls by 0.0039 LSB and passes, one of 0.3 LSB
+* falls by 0.0059 LSB, and the deck must void the run at hold 4.
 
 .subckt gouldr_dac8 b0 b1 b2 b3 b4 b5 b6 b7 trim0 trim1 trim2 out vref vlogic vss
 
