@@ -1004,12 +1004,13 @@ and worked the rest by hand from the change's own figures.
        release checks of the 20 ns level shifter bench, which would void
        the run instead of printing its figure.
      - low
-     - None in the bench. The sign-off's own run at ss on the extracted
-       block measures the figure (time ledger, section 8.9), and a void
-       would fail the level_shifter row, which stands open in the pending
-       list with its figure.
-     - level shifter run at ss in the CI run of the closing note
-     - open
+     - None in the bench. The sign-off's run at ss on the extracted block
+       printed its figure (2.0325 ns, gt15 fall, clean-clone CI run at
+       d2ba00d), so the drawn gate nets settle inside the windows, and a
+       void would fail the level_shifter row, which stands open with its
+       figure.
+     - level shifter run at ss in every sign-off
+     - closed
 
 The reader also found these parts sound: the dip arithmetic (``vref`` is
 exactly VREF at whole values and 3.0 V halfway, where the code and the

@@ -755,7 +755,20 @@ t8 path's 2R 20 % short, its conductance is 1.25 g against g for every
 other path, and the output sees 16.25 g in all. The step into code 128 adds
 t8 and drops 15/16 of the ladder, so it is 0.3125 / 16.25 of VREF, which is
 4.923 LSB against an endpoint LSB of 1.000 LSB, a DNL of 3.923 LSB at every
-corner. The b7 fault stays on the inl row.
+corner. The b7 fault stays on the inl row. The following figures come from
+the clean-clone CI run at d2ba00d, every code on the extracted block.
+
+======================  ===========  ===========  ===========  ==========
+Run                     tt           ss           ff           Limit
+======================  ===========  ===========  ===========  ==========
+inl (LSB)               0.108        0.113        0.139        0.5
+dnl (LSB)               0.033        0.025        0.049        0.5
+unary_2r_short, dnl     3.901        3.886        3.912        0.5
+b7_nmos_shrink, inl     0.694        0.856        0.630        0.5
+======================  ===========  ===========  ===========  ==========
+
+Both sizing faults fail their rows at every corner, and the short unary
+path reads within 0.04 LSB of the hand estimate.
 
 8.4 Shorter step bench
 ----------------------
@@ -926,3 +939,65 @@ sign-off's own unit runs and netlist instead of extracting the unit again.
 On this machine beside other runs, the suite took 17 min 23 s and 1,089 s
 of CPU on one worker before, and 2 min 44 s and 300 s of CPU on two workers
 after, without the tests that read sign-off runs.
+
+8.9 Time ledger
+---------------
+
+The following table gives where the time of a clean-clone CI run goes, in
+an empty HOME with ``CI=true``, on this 8-core machine. The run before the
+change is the one at 9e9ba31, which ran at a lower priority beside four
+other jobs (load about 12), and the run after it is the one at d2ba00d,
+which ran beside one other job (load about 8). The per-run figures are the
+time from a run's deck to its log, on one thread each, so they are close to
+CPU seconds when the machine is not oversubscribed and larger when it is.
+The glitch holds grew from 40 to 72 ns after d2ba00d (section 8.4), which
+adds about 30 time points to each step run.
+
+=====================================  =====================  =====================
+Step                                   Before (9e9ba31)       After (d2ba00d)
+=====================================  =====================  =====================
+Both venvs (wall)                      56 s                   62 s
+Sizing and netlists (wall)             61 s                   73 s
+Layouts (wall)                         18 s                   20 s
+Tests ahead of the sign-off (wall)     none                   288 s, 2 workers
+drc, lvs, pex of dac8 (wall)           26, 16, 68 s           30, 18, 85 s
+static tt, ss                          128, 129 s (46 codes)  271, 265 s (256)
+static ff                              1,143 s (staircase)    758 s (dipped dc)
+static, 40 samples                     10,522 s               4,529 s
+rout tt, ss, ff                        537, 678, 1,596 s      247, 239, 482 s
+step tt, ss, ff                        not finished in 30     325, 310, 350 s
+                                       min at tt and ff,
+                                       1,793 s at ss
+supply tt, ss, ff                      252, 208, 687 s        113, 121, 178 s
+shifter tt, ss, ff                     1,125, 1,086, 970 s    197, 194, 191 s
+Fault b7_nmos_shrink (build, check)    27 s, 573 s wall       35 s, 895 s wall
+Fault unary_2r_short (build, check)    29 s, 570 s wall       38 s, 873 s wall
+Fault unary_2r_short_layout            17 s, 18 s wall        22 s, 17 s wall
+gouldr_dac6 sign-off (wall)            434 s                  134 s
+Schematic step at ss (wall)            116 s                  36 s
+Tests after the sign-off (wall)        907 s, 1 worker        11 s, 2 workers
+Whole run (wall)                       1 h 33 min 11 s        47 min 07 s
+Whole run (user and system)            14,109 s and 206 s     12,081 s and 182 s
+=====================================  =====================  =====================
+
+Each fault's check holds the extraction of its copy and its static runs at
+the three corners, which took 214, 206 and 599 s for b7_nmos_shrink and 199,
+211 and 583 s for unary_2r_short after the change (46 codes and the ff
+staircase before it: 114, 109 and 384 s, and 106, 108 and 382 s). The
+gouldr_dac6 runs are on the schematic, where the 40 samples take 507 s in
+all.
+
+The plan's section 10 assumed 90 ms for a dc point on the extracted block.
+The static run at tt takes 6,004 Newton iterations for 266 points (22.6 a
+point) and 103 s of matrix load among 211 s of CPU beside other runs, so a
+point costs about 0.5 s and an iteration about 17 ms of load, and each run
+spends 25 to 35 s reading and expanding the netlist before its first point.
+
+After the change the run needs about 204 minutes of CPU, so on 2 cores it
+would take about 102 minutes against the 60-minute limit. Of the
+run-seconds of both sign-offs and the faults, the 40 extracted samples take
+about 39 %, the static runs at the corners and in the two sizing faults
+another 28 %, and every extracted run pays its 25 to 35 s of reading. The next cuts are fewer points in each sample sweep (its
+ten ramp points among 56), fewer dip points at ff (12 held on the
+schematic, where 16 are used), and fewer device instances in the extracted
+netlist, which sets the reading time.
