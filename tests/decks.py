@@ -78,22 +78,24 @@ def kit_lines(corner):
 
 
 def extreme_corner(folder, process, rescap, temp):
-    """A cell file that reads the kit's models at a corner whose resistors and capacitors
-    take another side than the kit's own process corner (ss with res and cap high)."""
+    """A cell file that reads the kit's process section with its resistors and capacitors
+    moved to another side (ss with res and cap high), at temp."""
     lib, cells = kit_library()
-    combined = Path(lib).parent
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{rescap}.spice",
-             f"continuous/parameters_cap_{rescap}.spice"]
-    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
-                                                             "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
-    missing = [name for name in files if not (combined / name).is_file()]
-    if missing:
-        raise DeckError(f"{combined / missing[0]} not found")
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {combined / name}" for name in files]
+    moves = {"parameters_res_nom.spice": f"parameters_res_{rescap}.spice",
+             "parameters_cap_nom.spice": f"parameters_cap_{rescap}.spice",
+             "res_typical__cap_typical.spice": f"res_{rescap}__cap_{rescap}.spice",
+             "res_typical__cap_typical__lin.spice": f"res_{rescap}__cap_{rescap}__lin.spice"}
+    lines, moved = [], set()
+    for line in library_section(lib, process):
+        name = Path(line.split()[-1]).name if line.startswith(".include") else None
+        if name in moves:
+            path = Path(line.split()[-1]).with_name(moves[name])
+            if not path.is_file():
+                raise DeckError(f"{path} not found")
+            line, moved = f".include {path}", moved | {name}
+        lines.append(line)
+    if moved != set(moves):
+        raise DeckError(f"section {process} of {lib} does not include {sorted(set(moves) - moved)}")
     lines += [f".temp {temp}", f".include {cells}"]
     path = Path(folder) / f"corner_{process}_{rescap}.spice"
     path.write_text("\n".join(lines) + "\n")

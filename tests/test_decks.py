@@ -5,7 +5,7 @@
 import pytest
 
 import decks
-from decks import DeckError, figure, kit_library, library_section, run_deck
+from decks import DeckError, extreme_corner, figure, kit_library, library_section, run_deck
 
 LIBRARY = """\
 * two corners
@@ -89,3 +89,22 @@ def test_written_section_gives_the_figures_of_the_kit_library(tmp_path, monkeypa
     for name in ("i_n", "i_p", "i_r", "v_y"):
         assert figure(written, name) == figure(read, name), name
     assert written == read
+
+
+def test_extreme_corner_moves_only_resistors_and_capacitors(tmp_path):
+    lib, _cells = kit_library()
+    kit = library_section(lib, "ss")
+    moved = extreme_corner(tmp_path, "ss", "high", 100).read_text().splitlines()
+
+    changed = [(old, new) for old, new in zip(kit, moved) if old != new]
+    assert [new.rsplit("/", 1)[1] for _old, new in changed] == [
+        "parameters_res_high.spice", "parameters_cap_high.spice",
+        "res_high__cap_high.spice", "res_high__cap_high__lin.spice"]
+    assert moved[len(kit)] == ".temp 100"
+
+
+@pytest.mark.parametrize("process, rescap", [("ss", "nokit"), ("nokit", "high")])
+def test_extreme_corner_of_a_missing_side_fails(tmp_path, process, rescap):
+    with pytest.raises(DeckError):
+        extreme_corner(tmp_path, process, rescap, 100)
+    assert not list(tmp_path.iterdir())

@@ -26,7 +26,9 @@ GLITCH_HOLDS_NS = (50, 72, 72)
 # 1e-5. Settling needs the short step limit for the integration of its tail,
 # not for interpolation, because at 1 ns the figure comes out up to 0.1 ns
 # early. The glitch areas are integrated exactly between time points, so
-# they need no short limit.
+# they need no short limit at the input edges, which are breakpoints. A fast
+# disturbance away from them reads high (1.6 % for a 5 ns pulse with 0.2 ns
+# edges 41 ns after an edge).
 SETTLE_RELTOL  = "1e-4"
 GLITCH_RELTOL  = "1e-5"
 SETTLE_STEP_PS = 200
