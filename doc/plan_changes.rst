@@ -456,7 +456,8 @@ gives way to the settling row itself.
 
 The rout study has made two attempts on the schematic. The first, untrimmed,
 missed both Rout rows as section 3 of the plan expects. The second, with the
-series trim at the setting that the rule picks, meets both at every corner.
+series trim at the setting that the rule picks, meets both at every corner
+in simulation, with the setting chosen at each corner.
 The following figures come from the sign-off runs named in the last column.
 
 ==========  =======  ========  ==================  ==================  =================  ==================

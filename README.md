@@ -2,7 +2,9 @@
 
 gouldr sizes, generates and signs off segmented R-2R digital-to-analog converters with inverter switches on the SKY130 3.3 V devices. The product is `gouldr_dac8`, an 8-bit 4+4 trim and bias DAC with a 1 kΩ output, built to sit beside noisy 1.8 V logic. A 6-bit 2+4 variant, `gouldr_dac6`, is sized and simulated only. The flow sizes both blocks from the PDK (the switches from its own ngspice characterisation at every corner, the stripe from a yield search, a three-bit series output trim from its own gate runs, and the placement of the resistor array from a gradient study), writes their schematics (network, output trim, level shifters and a `sky130_fd_sc_hd` thermometer decoder), and draws `gouldr_dac8` and the source unit `gouldr_unit` in Magic. `signoff run` checks DRC and LVS of both layouts, extracts them with rc parasitics, and measures every row of `gouldr_dac8` on the extracted block (the static, Rout, step, supply and level shifter benches, each with the trim setting that its rule picks), and every row of `gouldr_dac6` on its schematic. Every part of `gouldr_dac8` and `gouldr_dac6` that is not built or not met yet stands in `signoff/pending`.
 
-The trim inputs `trim0` to `trim2` (`trim2` the MSB) are static inputs in the `vlogic` domain and must always be driven. The setting is chosen at test: Rout is measured at mid-scale for each of the eight settings, and the one nearest 1 kΩ is kept (of two at the same distance, the lower). Setting 2 is the point at which the network is sized (1 kΩ at tt), not a setting that meets the Rout rows at every corner.
+`vref` must be driven from a source of at most 1 Ω at DC, because the block draws a code-dependent current of up to 1.90 mA from it and each ohm adds up to 0.071 LSB of INL (0.060, 0.052 and 0.071 LSB at tt, ss and ff, from the current at each code in the network model of `make size` at 0cb7106). At 1 Ω the worst mismatch sample at tt (0.375 LSB, plan changes, section 6.3) stays within the 0.5 LSB of the inl_mismatch row.
+
+The trim inputs `trim0` to `trim2` (`trim2` the MSB) are static inputs in the `vlogic` domain and must always be driven. The setting is chosen at test, at 27 °C with `vref` at 3.3 V and `vlogic` at 1.8 V. Rout is measured at mid-scale for each of the eight settings, and the one nearest 1 kΩ is kept (of two at the same distance, the lower). The Rout rows are met in simulation, where ngspice drops the body temperature coefficient of `res_xhigh_po`. In silicon Rout follows that coefficient (about -2500 ppm/K), so a setting holds Rout within 900 to 1100 Ω only near the temperature at which it was chosen, and a setting chosen at 27 °C gives Rout below 900 Ω at the ss corner (100 °C) and above 1100 Ω at the ff corner (-40 °C), failing the Rout rows there. Setting 2 is the point at which the network is sized (1 kΩ at tt), not a setting that meets the Rout rows at every corner.
 
 ## Layout
 
